@@ -3,7 +3,7 @@ TCLSH ?= tclsh
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all convert test unit signoff sim pilot lock clean
+.PHONY: all convert test unit layout layout-plot signoff sim pilot audit crossed lock clean
 
 all: convert
 
@@ -11,17 +11,34 @@ all: convert
 convert:
 	$(SIGNOFF) sim signoff/thalix.toml convert --corner $(CORNER)
 
-test: unit signoff
+test: unit layout signoff
+
+# the mdac drawn by its script, for signoff/mdac.toml
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mdac.tcl \
+		< /dev/null > build/layout/mdac.log 2>&1
+	@test -f build/layout/mdac.gds || { tail -n 20 build/layout/mdac.log; exit 1; }
+
+# the layout picture of the documentation
+layout-plot: layout
+	$$PYTHON_EXE layout/plot.py build/layout/mdac.gds doc/mdac_layout.png \
+		$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 unit:
 	$(TCLSH) tests/run.tcl
 
-# every configuration, whole; the pending list is printed after the verdicts
+# every configuration, whole and side by side; the pending list is printed
+# after the verdicts
 signoff:
-	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).log 2>&1; code=$$?; \
-		tail -n 60 build/$$(basename $$config .toml).log; \
-		if [ $$code -ne 0 ]; then status=1; fi; \
+	@mkdir -p build; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		tail -n 60 build/$$name.log; \
+		if [ "$$(cat build/$$name.status)" != 0 ]; then status=1; fi; \
 	done; \
 	echo "pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
@@ -34,8 +51,29 @@ sim:
 pilot:
 	$(SIGNOFF) sim signoff/extra/pilot.toml pilot --corner $(CORNER)
 
+# decision audit of both comparators on the whole-circuit records (wake at
+# every corner, convert at tt), judged by the audit rows; a row that is
+# missing or not met fails
+audit:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/thalix.toml wake convert -j 5 --out build/audit > build/audit.txt 2>&1; \
+	cat build/audit.txt; \
+	test "$$(grep -c '^row audit_[a-z0-9]*, met' build/audit.txt)" -eq 4
+
 lock:
 	$(SIGNOFF) lock
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossed corners of signoff/extra/crossed.toml,
+# outside CI, one run folder each; the summary keeps signoff's row verdicts
+CROSSED_JOBS ?= 2
+CROSSED_CORNERS := ff_hot_low ss_cold_high ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf fs
+CROSSED_BENCHES := sampling comparator comparator2 mdac_thd bias sequencer sar2_settle
+crossed:
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
+		xargs -P $(CROSSED_JOBS) -n 2 sh -c '$(SIGNOFF) sim signoff/extra/crossed.toml $$1 --corner $$0 -j 1 \
+			--out build/crossed/runs/$$0_$$1 > build/crossed/$$0_$$1.txt 2>&1; echo $$? > build/crossed/$$0_$$1.status'
+	$(TCLSH) tcl/crossed.tcl build/crossed $(CROSSED_CORNERS) -- $(CROSSED_BENCHES)

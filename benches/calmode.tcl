@@ -1,7 +1,7 @@
 source [file join [pwd] benches whole.tcl]
 
 ::whole::main calmode {
-    lassign [::whole::setup] root header netlist vddd
+    lassign [::whole::setup] root header netlist vddd vdd
 
     # forced codes changed just after each strobe, as the search does, with
     # the held sample converted again in frames 4 and 5
@@ -19,4 +19,5 @@ source [file join [pwd] benches whole.tcl]
     lassign [::measure::forced_mismatches $samples $codes $first $frame] checked wrong
     puts "checked = $checked"
     puts "mismatches = $wrong"
+    puts [::whole::audit $vdd $vddd]
 }

@@ -1,7 +1,7 @@
 source [file join [pwd] benches whole.tcl]
 
 ::whole::main convert {
-    lassign [::whole::setup] root header netlist vddd
+    lassign [::whole::setup] root header netlist vddd vdd
 
     set cal [::whole::trim $root $header $netlist]
 
@@ -21,6 +21,7 @@ source [file join [pwd] benches whole.tcl]
     set figures [exec tclsh [file join $root tcl figures.tcl] convert codes.txt \
         --vddd $vddd --from-ns $from_ns --count 32 --cycles 3]
     puts $figures
+    puts [::whole::audit $vdd $vddd]
     puts "power_mw = [format %.4f $power]"
     puts "cal_code = $cal"
 }

@@ -2,6 +2,9 @@ first-stage comparator and mdac input offset at the sar1 top plates
 * a differential ramp of 30 mV in 500 ns on the top plates (0.19 mV a
 * decision), with the comparator deciding every clock and the mdac tracking it
 
+* at the trapezoidal default 4 of 120 samples stopped on a time step at the top plate
+.option method=gear
+
 vdda vdda 0 {vdd}
 vtp tps 0 pwl(0 0.7925 20n 0.7925 520n 0.8075)
 vtn tns 0 pwl(0 0.8075 20n 0.8075 520n 0.7925)

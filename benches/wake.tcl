@@ -1,7 +1,7 @@
 source [file join [pwd] benches whole.tcl]
 
 ::whole::main wake {
-    lassign [::whole::setup] root header netlist vddd
+    lassign [::whole::setup] root header netlist vddd vdd
 
     set cal [::whole::trim $root $header $netlist]
 
@@ -16,5 +16,6 @@ source [file join [pwd] benches whole.tcl]
 
     set from_ns [expr {($release + 400e-9 + 57.8e-9) * 1e9}]
     puts [exec tclsh [file join $root tcl figures.tcl] wake codes.txt --vddd $vddd --from-ns $from_ns]
+    puts [::whole::audit $vdd $vddd]
     puts "cal_code = $cal"
 }

@@ -10,6 +10,12 @@ namespace eval ::whole {
     variable first_frame 13.5e-9
     variable outputs {stb d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5}
     variable supplies {vdda vddd vr1p vr1n vr2p vr2n vcm}
+    # comparator inputs, clock and output for the decision audit; both
+    # comparators see their top plates crossed
+    variable audited {
+        comparator1 {v(xadc.top1n) v(xadc.top1p) v(xadc.ck1) v(xadc.cmp1p)} 0.5e-3
+        comparator2 {v(xadc.top2n) v(xadc.top2p) v(xadc.ck2) v(xadc.cmp2p)} 1e-3
+    }
 }
 
 proc ::whole::require {name} {
@@ -25,8 +31,9 @@ proc ::whole::setup {} {
     set header [require SIGNOFF_HEADER]
     set netlist [require SIGNOFF_NETLIST]
     set vddd [require SIGNOFF_VDDD]
+    set vdd [require SIGNOFF_VDD]
     cd [require SIGNOFF_DIR]
-    return [list $root $header $netlist $vddd]
+    return [list $root $header $netlist $vddd $vdd]
 }
 
 # runs a bench body, and turns any error into one line and a failed exit
@@ -70,6 +77,7 @@ proc ::whole::deck {root header netlist options} {
     variable first_frame
     variable outputs
     variable supplies
+    variable audited
     set stop [dict get $options stop]
     set amplitude [expr {[dict get $options amplitude] / 2.0}]
     set frequency [dict get $options frequency]
@@ -135,6 +143,10 @@ proc ::whole::deck {root header netlist options} {
         append deck "c$name $name 0 10f\n"
     }
 
+    # trapezoidal steps of 64 ps across the regeneration inverted latch
+    # decisions, so whole-circuit runs integrate with gear
+    append deck ".option method=gear klu\n"
+
     append deck "\n.control\nset num_threads=1\n"
     set saves {}
     foreach name $outputs {
@@ -146,9 +158,14 @@ proc ::whole::deck {root header netlist options} {
     foreach node {vdda vddd r1ps r1ns r2ps r2ns vcms} {
         lappend saves "v($node)"
     }
-    append deck "save $saves\n"
+    set probes {}
+    foreach {name columns resolution} $audited {
+        lappend probes {*}$columns
+    }
+    append deck "save $saves $probes\n"
     append deck "tran 1n [format %.5g $stop]\n"
     append deck "set wr_singlescale\nset wr_vecnames\nwrdata codes.txt [lrange $saves 0 [llength $outputs]-1]\n"
+    append deck "wrdata audit.txt $probes\n"
     if {[dict exists $options power_from]} {
         set from [dict get $options power_from]
         set terms {}
@@ -188,4 +205,28 @@ proc ::whole::run {root header netlist options} {
 proc ::whole::trim {root header netlist} {
     set code [::trim::binary_search [list ::residue::gain $root $header $netlist] 4.0 5]
     return $code
+}
+
+# decisions of both comparators that disagree with the sign of their input
+# 10 ps before the clock edge, beyond the comparator's resolution. the
+# decisions before the first strobe are not judged, because they convert no
+# sample and comparator 2 then sees its top plates near ground after power-down
+proc ::whole::audit {vdd vddd} {
+    variable audited
+    set first [lindex [::measure::strobe_times [::measure::read_wrdata codes.txt] $vddd] 0]
+    set data [::measure::read_wrdata audit.txt]
+    set figures {}
+    foreach {name columns resolution} $audited {
+        set result [::measure::decision_audit $data $columns [list $vddd $vdd] 10e-12 $resolution $first]
+        set wrong [dict get $result wrong]
+        foreach entry $wrong {
+            lassign $entry edge input kind
+            puts stderr "$name: $kind decision at [format %.3f [expr {$edge * 1e9}]] ns,\
+                input [format %.2f [expr {$input * 1e3}]] mV"
+        }
+        lappend figures "${name}_decisions = [dict get $result decisions]"
+        lappend figures "${name}_before_first_strobe = [dict get $result skipped]"
+        lappend figures "${name}_wrong = [llength $wrong]"
+    }
+    return [join $figures \n]
 }

@@ -39,4 +39,16 @@ XM26 decided setp VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 XM27 decided setn VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM28 VALID decided VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM29 VALID decided VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* wire estimates
+CWDP drainp VSSA 2f
+CWDN drainn VSSA 2f
+CWLP latchp VSSA 2f
+CWLN latchn VSSA 2f
+CWT tail VSSA 2f
+CWSP setp VSSA 2f
+CWSN setn VSSA 2f
+CWOP OUTP VSSA 3f
+CWON OUTN VSSA 3f
+CWD decided VSSA 1f
 .ends comparator2

@@ -13,7 +13,7 @@ Illegal counter states were kept for good
    Nothing but PD resets the counter, and the supplies may rise with PD low. An 8-flop Johnson counter with plain feedback has 240 illegal states, none of which returns to the legal cycle. The second flop now takes the majority of q0, q1 and not q4. An enumeration of all 256 states showed that this leaves the 16 legal states in order and brings every other state into the cycle within 13 clocks. No single two-input change of one flop does this, which was also checked by enumeration. The sequencer_start bench loads 10011010 with PD low and measures a 12.3 ns tracking window and a 50.0 ns strobe period after 250 ns (schematic, tt).
 
 Whole-circuit simulation cost
-   The sequencer alone, about 1300 sg13_lv transistors, costs 70 to 80 s of one core a 50 ns frame at tt in ngspice (25 and 30 ns test runs, 4 Newton iterations a time point, 20 ms a matrix load). The 4-conversion pilot of the whole circuit (pilot bench, five frames from power-down release) took 549 s at tt, 104 s a conversion, with other runs sharing the machine. A separate pilot at ss_cold was not run. The wake runs of the first whole signoff run cost 125 s a conversion at tt, 131 s at ss_cold, 123 s at ss_hot and 124 s at ff_hot (34 frames each, eight runs sharing eight cores), and the whole spec check took 91 minutes. This is about twice the 50 s a conversion that the plan allows, so the whole-circuit benches carry a 110-minute limit and CI takes longer than its 30-minute aim. Gear integration was slower (787 against 606 time points in 30 ns), tighter vntol and abstol changed nothing, and a trtol of 25 saved 20%, which was not taken because it loosens the truncation error of every analog node.
+   The sequencer alone, about 1300 sg13_lv transistors, costs 70 to 80 s of one core a 50 ns frame at tt in ngspice (25 and 30 ns test runs, 4 Newton iterations a time point, 20 ms a matrix load). The 4-conversion pilot of the whole circuit (pilot bench, five frames from power-down release) took 549 s at tt, 104 s a conversion, with other runs sharing the machine. A separate pilot at ss_cold was not run. The wake runs of the first whole signoff run cost 125 s a conversion at tt, 131 s at ss_cold, 123 s at ss_hot and 124 s at ff_hot (34 frames each, eight runs sharing eight cores), and the whole spec check took 91 minutes. This is about twice the 50 s a conversion that the plan allows, so the whole-circuit benches carry a 110-minute limit and CI takes longer than its 30-minute aim. Gear integration was slower (787 against 606 time points in 30 ns), tighter vntol and abstol changed nothing, and a trtol of 25 saved 20%, which was not taken because it loosens the truncation error of every analog node. With gear and KLU in the whole-circuit deck, the pilot bench at tt took 624 s for its 5.3 frames, 118 s a conversion, with seven other simulations sharing the eight cores.
 
 Front end
 ---------
@@ -51,8 +51,23 @@ Whole circuit
 Operating point failed with the top plates floating
    The first whole-circuit run stopped before its first time point. Gmin and source stepping failed, because in power-down every DAC top plate and calibration bottom node is held only by capacitors and off switches. Every simulation now runs with a 1 Tohm shunt from each node to ground (rshunt), which adds under 1 pA a node and is far slower than any settling in a frame.
 
+Comparator decisions inverted by the integration method
+   The first whole signoff run gave 35.8 dB at tt (convert bench, schematic). Runs that saved the comparator nodes showed comparator 1 deciding against the sign of its input in 3 of the first 20 SAR1 decisions at tt and 7 of 45 at ff_hot, with up to 29.6 mV on the top plates. ngspice took 64 ps trapezoidal steps through a regeneration of about 20 ps and inverted the latch, while the same waveforms replayed on the comparator alone with a 5 ps step decided every one right. Every whole-circuit deck now integrates with gear (with KLU as the solver), and each whole-circuit bench audits both comparators on its own record: a decision counts as wrong when its output disagrees with the sign of the input 10 ps before the clock edge by more than 0.5 mV (comparator 1) or 1 mV (comparator 2). The wake and convert benches print the counts, and rows of the project's configuration hold them at zero. The comparators' internal nodes carry 1 to 3 fF wire estimates like every other node.
+
+Audit counted decisions on empty top plates
+   The first version of the audit found 4 wrong comparator 2 decisions in the wake record at ss_cold and in the convert record at tt, with -75 to -141 mV at the inputs. All of them came before the first strobe, when the SAR2 top plates still sat near ground after power-down (0.002 V and 0.077 V at ss_cold), far below comparator 2's input range, and none of them converts a sample. The audit now judges the decisions from the first strobe on and prints how many it left out. On the records of 2026-12-20 (signoff sim of wake at every corner and of convert and calmode at tt, schematic) every judged decision agrees with its input: 163 of comparator 1 and 193 of comparator 2 in each wake record.
+
 Input amplitude doubled in the first pilot
    The first pilot converted every sample as 31 and 63. The bench gave the sine 1.07 V of peak a side instead of 0.267 V, because the -1 dBFS amplitude was taken from the 1.2 V peak-to-peak span and not the 0.6 V differential peak. A run with a DC input of +100 mV then gave D1 = 18 and D2 = 37, the values expected for a residue gain of 3.95, and the benches were corrected.
+
+SAR2 DAC settling
+-----------------
+
+SAR2 codes wrong at the slow corners
+   Under gear both comparators decided right, yet the wake records gave SINAD of 41.3 dB at ss_cold and 49.6 dB at ss_hot, with codes up to 4.6 LSB off. The SAR2 top plate was still moving when comparator 2 fired, 1.4 ns after a code change. The pull-downs to VREF2N see only 0.64 V of gate drive at 1.14 V, and at L = 0.13 um with 2 um for the MSB they sat near threshold at ss_cold. The sar2_settle bench, which drives the first SAR2 step through the sequencer's own flop, buffer and gate and reads the top plates when the comparator clock rises, gave 5.18 LSB of error at ss_cold. The pull-downs are now 0.4 um long, where the threshold is lower, and 0.5 um wide a unit capacitor (8 um for the MSB), with the pull-ups 0.25 um a unit. The same bench now gives 0.0019, 0.0004, 0.0008 and 0.0009 LSB at tt, ss_cold, ss_hot and ff_hot (schematic), against the quarter LSB of its row.
+
+Settling bench read the comparator's kickback
+   A first version of sar2_settle took the final top-plate value at a fixed time, which fell in the middle of a comparator evaluation, and reported 0.6 to 0.9 LSB for any driver size. The kickback of an evaluating comparator was read as settling error. The final value is now read at a later rising edge of the comparator clock, with the comparator in the same state as at the decision.
 
 Calibration array
 -----------------
@@ -66,5 +81,34 @@ Offset
 First-stage offset above its limit
    The offset bench at tt with 30 fixed-seed samples gave a comparator trip sigma of 5.5 mV and an MDAC input zero sigma of 3.0 mV, so the combined 3-sigma figure was 20.4 mV against the 12 mV row (schematic). The comparator had been sized for 2.2 mV from an estimate of the pair's matching alone. Its latch devices were 3 um by 0.13 um. A first attempt at 6 um by 0.26 um for both latch pairs, with the input pair unchanged, lowered the total sigma to 5.45 mV (28 of 30 samples ran; two stopped on a time step at the top-plate node) and left the 1 mV resolve time at 0.76 ns at ss_cold, so the input pair dominates. The pair needs about four times its 6 um2 a side, which adds about 150 fF to each SAR1 top plate, lowers k and moves the MDAC gain and the calibration range with it. That change is left open and the row stands on the pending list.
 
+Offset samples stopped on a time step
+   With the comparator's internal wire estimates in place, 4 of the 120 offset samples (2 at ss_cold, 1 at ss_hot, 1 at ff_hot) stopped on 'timestep too small' at the top-plate node under the trapezoidal default, and the row could not be judged. The offset deck now integrates with gear, and three of the four then run. Sample 20 at ss_cold still stops at 317 ns, and runs with reltol=1e-4 (6.92 mV) or a 0.1 ns step limit (7.10 mV) at about twice the cost, which the 120 samples of CI cannot carry. The row is not met anyway (20.5 mV at tt, 23.1 mV at ss_hot, 19.7 mV at ff_hot, schematic).
+
+Static preamplifier moved the top-plate attenuation
+   A second attempt put a static preamplifier ahead of the StrongARM (NMOS pair of 24 um by 0.75 um a side, 12 kohm rppd loads, three bias units on VBN, so it draws nothing in power-down) and shrank the StrongARM pair to 8 um by 0.2 um with 0.2 um latch devices. The stage-1 MDAC pair grew to 13 um by 2.5 um (32.5 um2, W/L 5.2) and the stage-2 tails became separate instances. The offset bench then gave 10.46, 10.56, 11.17 and 10.79 mV at 3 sigma at tt, ss_cold, ss_hot and ff_hot (30 samples, schematic), with comparator trip sigmas of 2.0 to 2.3 mV and MDAC zero sigmas of 2.4 to 2.7 mV, against the 9 mV design target. Two faults kept it out of the circuit. The preamplifier and the larger pair add about 310 fF to each SAR1 top plate, which lowers k from 0.84 to about 0.70 at mid code, so at tt the residue gain reached only 3.86 even at calibration code 0 (cal_sweep, tt). The sampling bench with VBN biased showed the top plates creeping by about 8 mV with a 3 ns time constant after the MSB step at ss_hot. The likely cause, not yet confirmed by a run, is the drain swing of the fully steered preamplifier pair coupling into the top plate through its gate-drain capacitance. Larger MDAC pairs at the same W/L stop near 2.2 mV, because the stage-2 pair (35 um by 0.13 um) adds about 2.1 mV at the input through the kit's fixed length spread, and a stage-1 W/L of 6.2 reached 2.0 mV but gave -47.4 dB THD at ss_cold. The next attempt needs the MDAC gain re-centred for the lower k, a preamplifier whose outputs are clamped or shorted in reset, and a longer stage-2 pair.
+
 Residue out of the SAR2 range near full scale
    The first whole signoff run gave an SNDR of 35.8 dB at tt (convert bench, 32 coherent samples at 1.875 MHz, -1 dBFS, schematic). Samples near mid scale are within about 2 LSB of the fitted sine, but samples near either end come out 8 to 14 LSB off with D2 at 0 or 63. In those frames SAR1 ended one step off and the residue that reached SAR2 was beyond 37.5 mV, although a one-step SAR1 error alone leaves it within the redundancy. A DC input of +100 mV converts correctly (D1 = 18, D2 = 37). The errors follow the input amplitude, which points at the large top-plate swings of the first SAR1 trials (SAR1 DAC settling from the input to the start code in the 1.5 ns before the first decision, the comparator's kickback, or charge lost at the top plates). The cause is not found yet, and convert_typ, wake and convert_all stand on the pending list with their figures.
+
+MDAC layout
+-----------
+
+Narrow devices failed the via rules
+   At 0.5 um width the kit's MOS generator places the source and drain via1 too close to the gate via1, which fails M2.b and V1.b. Devices under 1 um keep source and drain on metal1, and their via1 is placed beyond the device.
+
+Resistors not recognised by LVS
+   Magic and the kit's rppd generator draw the resistor body only as PolyRes, with GatPoly on the heads alone, and Magic writes no EXTBlock. A first EXTBlock grown from GatPoly covered only the heads, and LVS found no rppd at all. The drawing script now adds EXTBlock over heads and body, grown by 0.18 um. With bar 1 the KLayout deck reported 26 CntB.h1 errors, so the resistors are drawn with bar 0.
+
+Top-plate wiring larger than its estimate
+   The extraction puts about 71 fF on INP and 76 fF on INN (33 fF of it to VSSA and 16.5 fF between the two), against the 5 fF estimates of the schematic, and 42 fF on each output. Estimated from these capacitances, not yet simulated in the whole circuit, it lowers k by about 4.5%, which would move the best calibration codes down by about seven and leave ff_hot (best code 4 on the schematic) without spare codes. The extraction therefore stays in the MDAC's own configuration until the residue gain is re-centred, and the schematic keeps its wire estimates, which LVS refuses as ideal elements.
+
+Crossed corners
+---------------
+
+The crossed target (make crossed, one simulation at a time) ran each block's shortest bench on this version at eight crossings of the specification's ranges on 2026-12-20 from 13:56 to 14:58 UTC: ff at 85 C and 1.14 V with bcs passives, ss at -40 C and 1.26 V with wcs passives, ss with bcs passives and ff with wcs passives at 1.14 V and both -40 C and 85 C, and sf and fs at 27 C (schematic). All 56 runs met the rows that the configuration had at that time. The worst figures were THD of -50.78 dB (ff, wcs, -40 C), comparator resolve times of 0.82 ns and 0.81 ns (ss, bcs, -40 C), a bias start-up of 64.5 ns (ss, bcs, 85 C) and a SAR2 settling error of 0.0013 LSB (ff, wcs, -40 C). The sampling rows were added after that run, and two crossings miss sampling_settle (below). At ff, 85 C and 1.14 V the stage-2 output common mode is 0.616 V, under the 0.65 V of the headroom table, with THD still at -51.7 dB.
+
+SAR1 top plate leaked at ff, 85 C and 1.14 V
+   The sampling bench gave a settling error of 0.86 mV at ff, 85 C and 1.14 V (0.97 mV with wcs passives) against the 0.3 mV of the sampling_settle row, while ff_hot at 1.26 V gives 0.026 mV. After the MSB decision at full scale one top plate sits at about 1.18 V, above the 1.14 V supply, and the PMOS top-plate switch, whose gate and n-well are at VDDA, conducts below threshold and drifts the plate by about 53 uV/ns. The switch is not mended yet and the case is on the pending list.
+
+Comparator benches started with the latch balanced
+   In a crossed run made while the comparator cells were being changed, the comparator and comparator2 benches each gave one wrong decision at ff, 85 C and 1.14 V. The operating point left the output latch at its balance point, and it fell to one side during the first evaluation, which disturbed the 0.5 mV decision. With the outputs given a starting level, all decisions were right. With the cells of this version the count is 0 at every locked and crossed corner, but the benches still start the latch undefined.

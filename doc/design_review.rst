@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each case, its severity, the fix taken into the plan and the test or run that covers it. A second reading of the plan added cases 13 to 15.
+The architecture was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each case, its severity, the fix taken into the plan and the test or run that covers it. A second reading of the plan added cases 13 to 15, and a review of the first whole circuit, by reading its netlists and by whole-circuit runs that saved the comparator nodes and the top plates, added cases 16 to 20.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,28 @@ The architecture was reviewed before design work by reviewers who had only the r
      - blocks
      - Once thalix_cal is synthesised, its active power from a short gate-level run at tt, driven by the convert run's codes, is added to convert.power_mw.
      - Not built yet: on the pending list with thalix_cal.
+   * - 16
+     - SAR1 decisions came out wrong in the whole circuit although the top plates were right: 3 of 20 at tt and 7 of 45 at ff_hot, with up to 29.6 mV at the top plates. At the trapezoidal default ngspice stepped 64 ps through a regeneration of about 20 ps and inverted the latch, which gave the 35.8 dB of the first convert record.
+     - blocks
+     - Every whole-circuit deck integrates with gear, with KLU as its solver. Each whole-circuit bench audits both comparators on its own record, and the comparators' internal nodes carry wire estimates.
+     - Rows audit_wake1, audit_wake2 (wake at every corner), audit_convert1 and audit_convert2 (convert at tt), and make audit; convert_typ, convert_all and wake.
+   * - 17
+     - First-stage offset was 20.4 mV at 3 sigma at tt against 12 mV, with comparator 1 at 5.5 mV sigma and the MDAC input at 3.0 mV.
+     - blocks
+     - Comparator 1 and the MDAC each at 2.5 mV sigma or less. A static preamplifier with a larger MDAC pair reached 10.5 to 11.2 mV but lowered the top-plate attenuation by about 17% and disturbed the top plates after large steps, so it is not in the circuit yet.
+     - offset at every corner, on the pending list with its figures.
+   * - 18
+     - A whole-circuit conversion cost 80 to 125 s of one core against the 50 s planned, and gear adds about 20%, so CI took 80 of the 120 minutes that a landing allows.
+     - risk
+     - KLU in every whole-circuit deck (the pilot gives 118 s a conversion at tt with gear and KLU), and the configurations run side by side. The sequencer's cells were counted: 1378 transistors, 714 of them in its 21 flops. The kit's flop without Q_N saves 2 of 34 transistors, so the cells were left as they are.
+     - The CI time recorded in the README and the pilot figure in the design notes.
+   * - 19
+     - The stage-1 load drops 0.36 V at tt, not the planned 0.2 V, because 0.2 V gave -44.7 dB THD at ss_cold.
+     - minor
+     - Accepted. The stage-2 tail keeps 0.29 V at ss_hot.
+     - mdac_thd prints tail2_v, cm1_v and cm2_v at every corner.
+   * - 20
+     - Under gear, convert_all still missed at tt, ss_cold and ss_hot and wake missed at ss_cold, because the SAR2 top plate was still moving when comparator 2 fired. The pull-downs to VREF2N had 0.64 V of gate drive at 1.14 V.
+     - blocks
+     - The SAR2 pull-downs are 0.4 um long and sized with the bit weight, so the first SAR2 step settles to 0.0004 LSB at ss_cold.
+     - Row sar2_settle at every corner (first SAR2 step through the sequencer's own logic path, read when the comparator clock rises); convert_all and wake.

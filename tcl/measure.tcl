@@ -108,6 +108,9 @@ proc ::measure::crossings {times values level {direction both}} {
         if {$direction eq "rise" && $after < $level} {
             continue
         }
+        if {$direction eq "fall" && $after >= $level} {
+            continue
+        }
         set start [lindex $times $i-1]
         set stop [lindex $times $i]
         lappend found [expr {$start + ($level - $before) * ($stop - $start) / ($after - $before)}]
@@ -683,4 +686,76 @@ proc ::measure::spectral_figures {values {signal {}}} {
         dict set result hd${order}_db [expr {10 * log10($ratio)}]
     }
     return $result
+}
+
+# comparator decision audit: at every rising clock edge from start on, the
+# input is read lead seconds before the edge and the output at the end of the
+# evaluation (the next falling edge); a decision is wrong when the input
+# exceeds the resolution and the output is on the other side or between the
+# rails. columns names {inp inn clock out}; levels {clock_high out_high}
+proc ::measure::decision_audit {data columns levels lead resolution {start {}}} {
+    lassign $columns inp_name inn_name clock_name out_name
+    lassign $levels clock_high out_high
+    check_number $lead "audit lead"
+    check_number $resolution "comparator resolution"
+    check_vddd $clock_high
+    check_vddd $out_high
+    if {$lead < 0 || $resolution < 0} {
+        error "audit lead and resolution must not be negative"
+    }
+
+    set times [column $data time]
+    check_times $times
+    set inp [column $data $inp_name]
+    set inn [column $data $inn_name]
+    set clock [column $data $clock_name]
+    set out [column $data $out_name]
+    foreach values [list $inp $inn $clock $out] name $columns {
+        check_numbers $values $name
+    }
+
+    set rises [crossings $times $clock [expr {$clock_high / 2.0}] rise]
+    set falls [crossings $times $clock [expr {$clock_high / 2.0}] fall]
+
+    set decisions 0
+    set skipped 0
+    set wrong {}
+    if {$start eq {}} {
+        set start [lindex $times 0]
+    }
+    check_number $start "audit start"
+    foreach rise $rises {
+        set read [expr {$rise - $lead}]
+        if {$read < $start || $read < [lindex $times 0]} {
+            incr skipped
+            continue
+        }
+        set fall {}
+        foreach candidate $falls {
+            if {$candidate > $rise} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq {}} {
+            break
+        }
+        set index [segment $times $read]
+        set input [expr {[value_at $times $inp $index $read] - [value_at $times $inn $index $read]}]
+        set index [segment $times $fall]
+        set level [expr {[value_at $times $out $index $fall] / $out_high}]
+        incr decisions
+        if {abs($input) <= $resolution} {
+            continue
+        }
+        if {$level > 0.3 && $level < 0.7} {
+            lappend wrong [list $rise $input undecided]
+        } elseif {($level >= 0.7) != ($input > 0)} {
+            lappend wrong [list $rise $input inverted]
+        }
+    }
+    if {$decisions == 0} {
+        error "no complete clock cycle of $clock_name in the record"
+    }
+    return [dict create decisions $decisions wrong $wrong skipped $skipped]
 }

@@ -29,53 +29,53 @@ The output code is DOUT = 32 D1 + D2 - 16, clipped to 0..1023. Circuits are hand
 
 ## Results
 
-The figures below come from schematic simulations (no layout is drawn yet) of this version, each from the bench named, run with `make sim BENCH=... CORNER=...` during design. The locked rows are judged again at every corner by `make test`. Rows not met are in `signoff/pending` with their figures.
+Every figure below comes from a schematic simulation of this version, run bench by bench with `signoff sim` at each corner on 2026-12-20, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). The locked rows are judged again by `make test`. Rows not met are in `signoff/pending` with their figures.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | MDAC THD, +-37.5 mV at 2 MHz (dB) | at most -48 | -58.4 | -49.9 | -60.0 | -55.4 | mdac_thd |
-| MDAC settling tau (ns) | at most 4 | 2.53 | 3.06 | 2.67 | 2.09 | mdac_thd |
+| MDAC THD on the extracted layout (dB) | at most -48 | -59.1 | -50.3 | -61.1 | -57.6 | mdac_thd of signoff/mdac.toml |
+| MDAC settling tau (ns) | at most 4 | 2.54 | 3.08 | 2.68 | 2.09 | mdac_thd |
 | MDAC and bias power (uW) | about 400 | 430 | 258 | 411 | 684 | mdac_thd |
-| bias start-up after PD release (ns) | at most 200 | 39.8 | 57.9 | 69.0 | 35.3 | bias |
-| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.4 | | | | offset |
-| power-down current, clock running (uA) | at most 5 | | | | 2.18 | pd |
-| comparator 1 resolve time, 0.5 mV (ns) | at most 1.2 | 0.45 | 0.75 | 0.65 | 0.33 | comparator |
-| comparator 2 resolve time, 1 mV over 0.60 to 0.85 V (ns) | at most 1.2 | 0.46 | 0.72 | 0.66 | 0.34 | comparator2 |
-| bottom-plate tracking error at 12 ns (mV) | at most 0.3 | 0.005 | 0.019 | 0.014 | 0.003 | sampling |
-| SAR1 DAC settling error at 1.5 ns (mV) | at most 0.3 | 0.049 | 0.116 | 0.142 | 0.025 | sampling |
-| largest bootstrap gate-source voltage (V) | VDDA + 0.1 | 1.221 | 1.166 | 1.166 | 1.281 | sampling |
-| phase-line pulses under 1 ns | 0 | 0 | 0 | | 0 | sequencer |
-| sampling edge to first decision (ns) | at least 1 | 1.54 | 1.54 | | 1.56 | sequencer |
-
-The whole circuit and the residue path were run by `make test` on a clean clone of commit 2124e3c, whose circuits, benches and measurement code this version keeps unchanged (signoff run of signoff/thalix.toml, schematic, 91 minutes on eight cores). Each whole-circuit bench first picks its calibration code with a trim search on the residue path at its corner.
-
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
 | calibration step (%) | at most 2 | 0.80 | 0.86 | 0.82 | 0.83 | cal_sweep |
-| best calibration code error (%) | at most 1 | 0.11 | 0.19 | 0.06 | 0.26 | cal_sweep |
+| best calibration code error (%) | at most 1 | 0.11 | 0.01 | 0.06 | 0.26 | cal_sweep |
 | best calibration code | | 13 | 23 | 6 | 4 | cal_sweep |
 | spare calibration codes | at least 2 | 13 | 8 | 6 | 4 | cal_sweep |
 | residue memory after overload (%) | | -0.01 | 0.00 | -0.38 | -0.59 | cal_sweep |
-| SNDR, 32 coherent samples at 1.875 MHz, -1 dBFS (dB) | at least 56 | 35.8 | | | | convert |
-| SFDR and HD3 of the same record (dB) | | 41.1, -47.9 | | | | convert |
-| active power, all supply, reference and VCM pins (mW) | at most 1.4 | 0.757 | | | | convert |
-| largest code error from 400 ns after PD release (LSB) | at most 4 | 11.8 | 5.6 | 2.4 | 4.5 | wake |
-| SINAD of the same record (dB) | at least 56 | 38.7 | 43.0 | 49.7 | 41.2 | wake |
+| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.5 | not measured | 23.1 | 19.7 | offset |
+| comparator 1 resolve time, 0.5 mV (ns) | at most 1.2 | 0.50 | 0.82 | 0.73 | 0.37 | comparator |
+| comparator 2 resolve time, 1 mV over 0.60 to 0.85 V (ns) | at most 1.2 | 0.52 | 0.81 | 0.74 | 0.39 | comparator2 |
+| bottom-plate tracking error at 12 ns (mV) | at most 0.3 | 0.005 | 0.019 | 0.014 | 0.003 | sampling |
+| SAR1 DAC settling error at 1.5 ns (mV) | at most 0.3 | 0.049 | 0.118 | 0.142 | 0.026 | sampling |
+| bootstrap gate-source voltage above VDDA (V) | at most 0.1 | 0.021 | 0.026 | 0.026 | 0.021 | sampling |
+| SAR2 top plate when comparator 2 fires, first step (LSB) | at most 0.25 | 0.0006 | 0.0001 | 0.0008 | 0.0011 | sar2_settle |
+| largest code error from 400 ns after PD release (LSB) | at most 4 | 1.52 | 0.43 | 1.26 | 0.52 | wake |
+| SINAD of the same record (dB) | at least 56 | 53.95 | 61.68 | 54.48 | 59.83 | wake |
+| SNDR, 32 coherent samples at 1.875 MHz, -1 dBFS (dB) | at least 56 | 62.95 | | | | convert |
+| SFDR and HD3 of the same record (dB) | | 67.0, -108.9 | | | | convert |
+| active power, all supply, reference and VCM pins (mW) | at most 1.4 | 0.765 | | | | convert |
 | frames with D1 not equal to the forced code | 0 | 0 | | | | calmode |
+| power-down current, clock running (uA) | at most 5 | | | | 2.19 | pd |
 
-The SNDR, wake and offset rows are not met. Near either end of the range the residue leaves the SAR2 span and the code is up to 14 LSB off, and comparator 1 has about twice its planned offset. The design notes give what is known of both, and the rows stand on the pending list with these figures. The power figure leaves out thalix_cal, which is not built yet.
+The bias start-up (39.8, 57.9, 69.0 and 35.3 ns against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision) come from the previous version's runs, because neither block changed. SINAD misses at tt and ss_hot, where the first samples after wake-up sit about 1 LSB above later samples of the same code. The offset row is not met (at ss_cold one of the 30 samples stops on a time step, and the other 29 give 20.3 mV), and a preamplifier that meets it is described in the design notes with the reason it is not in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
+
+The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl` and judged in `signoff/mdac.toml` on its extraction (DRC clean; LVS waits until the schematic drops its wire estimates), while `signoff/thalix.toml` still simulates its schematic.
 
 ## Tools
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Tcl 8.6. `signoff` judges every figure against the locked limits in `signoff/thalix.limits.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`), GNU make and Tcl 8.6. `signoff` judges every figure against the locked limits in `signoff/thalix.limits.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | runs the typical conversion (trim search, then the whole circuit at tt) and prints its SNDR and power |
-| `make test` | runs what CI runs: the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then prints the pending list |
+| `make test` | runs what CI runs: the unit tests of the measurement code, the MDAC drawing, then `signoff run` on every configuration in `signoff/` side by side, then prints the pending list |
 | `make sim BENCH=mdac_thd CORNER=ss_hot` | runs one bench at one corner |
+| `make audit` | runs the wake record at every corner and the convert record at tt, and fails unless the four decision-audit rows are met |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `signoff/extra/crossed.toml` and writes `build/crossed/summary.txt` |
+| `make layout`, `make layout-plot` | draws the MDAC into `build/layout/mdac.gds`, and renders `doc/mdac_layout.png` from it |
+| `make pilot CORNER=tt` | prints the CPU seconds of one whole-circuit conversion |
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. The previous version's CI took 80 minutes on eight cores, before the whole-circuit decks integrated with gear.
 
 ## Layout of the repository
 
@@ -83,7 +83,8 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 |---|---|
 | `cells/` | leaf blocks and assemblies |
 | `benches/` | ngspice decks and the Tcl command benches (trim search, whole-circuit runs) |
-| `tcl/` | measurement code: ngspice records, codes, sine fit, spectrum, trim search |
+| `tcl/` | measurement code: ngspice records, codes, sine fit, spectrum, trim search, decision audit, crossed-corner summary |
 | `tests/` | unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the signoff configurations, the locked limits and the pending list; `signoff/extra/` holds the configurations that CI does not run |
+| `layout/` | the Magic script that draws the MDAC, and the script that renders its picture |
+| `doc/` | design review, design notes and the layout picture |
