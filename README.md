@@ -29,7 +29,7 @@ The output code is DOUT = 32 D1 + D2 - 16, clipped to 0..1023. Circuits are hand
 
 ## Results
 
-Every figure below comes from a schematic simulation of this version, run bench by bench with `signoff sim` at each corner on 2026-12-20, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). The locked rows are judged again by `make test`. Rows not met are in `signoff/pending` with their figures.
+Every figure below comes from a schematic simulation of this version, run bench by bench with `signoff sim` at each corner on 2026-12-20 and again by the CI run of commit 43173c6 (`signoff run`, the same figures), unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). The locked rows are judged again by `make test`. Rows not met are in `signoff/pending` with their figures.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Every figure below comes from a schematic simulation of this version, run bench 
 | frames with D1 not equal to the forced code | 0 | 0 | | | | calmode |
 | power-down current, clock running (uA) | at most 5 | | | | 2.19 | pd |
 
-The bias start-up (39.8, 57.9, 69.0 and 35.3 ns against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision) come from the previous version's runs, because neither block changed. SINAD misses at tt and ss_hot, where the first samples after wake-up sit about 1 LSB above later samples of the same code. The offset row is not met (at ss_cold one of the 30 samples stops on a time step, and the other 29 give 20.3 mV), and a preamplifier that meets it is described in the design notes with the reason it is not in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
+The CI run also gave the bias start-up (at most 69.0 ns at ss_hot against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision). SINAD misses at tt and ss_hot, where the first samples after wake-up sit about 1 LSB above later samples of the same code. The offset row is not met (at ss_cold one of the 30 samples stops on a time step, and the other 29 give 20.3 mV), and a preamplifier that meets it is described in the design notes with the reason it is not in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
 
 The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl` and judged in `signoff/mdac.toml` on its extraction (DRC clean; LVS waits until the schematic drops its wire estimates), while `signoff/thalix.toml` still simulates its schematic.
 
@@ -75,7 +75,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make layout`, `make layout-plot` | draws the MDAC into `build/layout/mdac.gds`, and renders `doc/mdac_layout.png` from it |
 | `make pilot CORNER=tt` | prints the CPU seconds of one whole-circuit conversion |
 
-`.ci/run` installs what is missing and calls `make test`. The previous version's CI took 80 minutes on eight cores, before the whole-circuit decks integrated with gear.
+`.ci/run` installs what is missing and calls `make test`. On commit 43173c6 it took 99.8 minutes (5986 s) on this machine's eight cores, just inside the 100 minutes that CI is held to. The wake and convert records are its critical path: they start about 15 minutes in, behind the offset samples, and each takes about 75 minutes.
 
 ## Layout of the repository
 
