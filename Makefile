@@ -69,7 +69,7 @@ clean:
 # each block's shortest bench at the crossed corners of signoff/extra/crossed.toml,
 # outside CI, one run folder each; the summary keeps signoff's row verdicts
 CROSSED_JOBS ?= 2
-CROSSED_CORNERS := ff_hot_low ss_cold_high ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf fs
+CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/extra/crossed.toml)
 CROSSED_BENCHES := sampling comparator comparator2 mdac_thd bias sequencer sar2_settle
 crossed:
 	@mkdir -p build/crossed

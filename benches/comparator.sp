@@ -27,6 +27,8 @@ cinp inp 0 1.5p
 cinn inn 0 1.5p
 
 xdut vdda 0 inp inn clk outp outn valid comparator
+* the operating point leaves the output latch balanced, so it starts low
+.ic v(outp)=0 v(outn)={vdd}
 
 * sequencer inputs
 xloadp1 nc1 0 outp 0 vddd 0 sg13g2_mux2_1

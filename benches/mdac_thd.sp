@@ -31,8 +31,8 @@ RINN inn_b inn 200
 * sar1 top-plate stand-ins
 XSAR1P inp 0 cap_cmim w=29.2u l=29.2u
 XSAR1N inn 0 cap_cmim w=29.2u l=29.2u
-CCMP1P inp 0 20f $ comparator 1 input estimate
-CCMP1N inn 0 20f $ comparator 1 input estimate
+CCMP1P inp 0 23f $ comparator 1 input in reset, 23 ff at tt
+CCMP1N inn 0 23f
 
 * mdac at calibration code 16, shorts released at 150 ns
 VSHORT short_src 0 dc 0 pulse({vdd} 0 150n 100p 100p 2u 4u)
@@ -42,7 +42,7 @@ VCMC vcm_src 0 dc 0.8
 RCMC vcm_src vcm 100
 XMDAC vdda 0 inp inn outp outn vbn short low low low low high vcm mdac
 
-* sar2 dac tracking, comparator 2 not yet drawn
+* sar2 dac tracking
 XSAR2 vdda2 0 vrefp vrefn outp outn topp topn low low low low high low high low sar2_dac
 CCMP2P topp 0 15f $ comparator 2 input estimate
 CCMP2N topn 0 15f $ comparator 2 input estimate

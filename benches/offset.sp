@@ -1,13 +1,14 @@
 first-stage comparator and mdac input offset at the sar1 top plates
-* a differential ramp of 30 mV in 500 ns on the top plates (0.19 mV a
+* a differential ramp of 30 mV in 250 ns on the top plates (0.38 mV a
 * decision), with the comparator deciding every clock and the mdac tracking it
 
-* at the trapezoidal default 4 of 120 samples stopped on a time step at the top plate
+* at the trapezoidal default 4 of 120 samples stopped on a time step at the top plate,
+* and with gear 3 of 120 still did so unless the step is held to 0.25 ns
 .option method=gear
 
 vdda vdda 0 {vdd}
-vtp tps 0 pwl(0 0.7925 20n 0.7925 520n 0.8075)
-vtn tns 0 pwl(0 0.8075 20n 0.8075 520n 0.7925)
+vtp tps 0 pwl(0 0.7925 20n 0.7925 270n 0.8075)
+vtn tns 0 pwl(0 0.8075 20n 0.8075 270n 0.7925)
 rtp tps top1p 1k
 rtn tns top1n 1k
 * sar1 dac and calibration array seen from the top plates, estimate
@@ -31,13 +32,13 @@ cresn resn 0 0.6p
 .control
 set num_threads=1
 save v(vdda) v(top1p) v(top1n) v(outp) v(resp) v(resn)
-tran 0.5n 530n
+tran 0.5n 280n 0 0.25n
 let half = 0.5*v(vdda)[0]
 meas tran trip when v(outp)=$&half fall=1 td=25n
 let vres = v(resp)-v(resn)
 meas tran zero when vres=0 cross=1 td=25n
-let trip_mv = -15 + 30*(trip-20e-9)/500e-9
-let zero_mv = -15 + 30*(zero-20e-9)/500e-9
+let trip_mv = -15 + 30*(trip-20e-9)/250e-9
+let zero_mv = -15 + 30*(zero-20e-9)/250e-9
 let total_mv = trip_mv - zero_mv
 let margin_mv = 9 - abs(total_mv)
 echo "comparator_trip_mv = $&trip_mv"

@@ -57,6 +57,9 @@ Comparator decisions inverted by the integration method
 Audit counted decisions on empty top plates
    The first version of the audit found 4 wrong comparator 2 decisions in the wake record at ss_cold and in the convert record at tt, with -75 to -141 mV at the inputs. All of them came before the first strobe, when the SAR2 top plates still sat near ground after power-down (0.002 V and 0.077 V at ss_cold), far below comparator 2's input range, and none of them converts a sample. The audit now judges the decisions from the first strobe on and prints how many it left out. On the records of 2026-12-20 (signoff sim of wake at every corner and of convert and calmode at tt, schematic) every judged decision agrees with its input: 163 of comparator 1 and 193 of comparator 2 in each wake record.
 
+Wake-up record below its SINAD at tt and ss_hot
+   The wake record gives 53.95 dB at tt and 54.48 dB at ss_hot against the 56 dB of convert_all (schematic, CI run of the previous version). A rerun of the first 760 ns at tt that saved the inner nodes (same deck and codes as the CI record) located the error. D2 follows the SAR2 top plates within 0.56 LSB of a straight line, the MDAC output follows 4.989 times the SAR1 top-plate residue within 0.53 mV from 76 ns on, the SAR1 bottom plates are within 0.5 mV of the input at the end of tracking, and the sampling edges are spaced evenly within 7 ps. Against the sampled input the codes stay within 1 LSB of a straight line from 176 to 626 ns, but miss by -2.7 and -1.5 LSB at 76 and 126 ns and by -1.9 LSB at 676 ns, the samples next to the input's peaks, and the SAR1 top-plate residue carries the same errors (2.4, 1.2 and 1.7 mV). During the first SAR1 trials at full scale the top plates swing from 0.22 V to 1.21 V, above VDDA. Leakage through the PMOS top-plate switches and calibration park switches was suspected, because a 16 um switch conducts 0.27 nA at tt with its top-plate side at 1.2 V (2.3 nA at ss_hot), but the same rerun with the n-wells of those switches at 1.6 V gave the same errors (2.7, 1.4 and 2.0 mV), so leakage is not the cause. The cause, and why the errors at the later peaks of the record are smaller, are not found yet.
+
 Input amplitude doubled in the first pilot
    The first pilot converted every sample as 31 and 63. The bench gave the sine 1.07 V of peak a side instead of 0.267 V, because the -1 dBFS amplitude was taken from the 1.2 V peak-to-peak span and not the 0.6 V differential peak. A run with a DC input of +100 mV then gave D1 = 18 and D2 = 37, the values expected for a residue gain of 3.95, and the benches were corrected.
 
@@ -82,10 +85,13 @@ First-stage offset above its limit
    The offset bench at tt with 30 fixed-seed samples gave a comparator trip sigma of 5.5 mV and an MDAC input zero sigma of 3.0 mV, so the combined 3-sigma figure was 20.4 mV against the 12 mV row (schematic). The comparator had been sized for 2.2 mV from an estimate of the pair's matching alone. Its latch devices were 3 um by 0.13 um. A first attempt at 6 um by 0.26 um for both latch pairs, with the input pair unchanged, lowered the total sigma to 5.45 mV (28 of 30 samples ran; two stopped on a time step at the top-plate node) and left the 1 mV resolve time at 0.76 ns at ss_cold, so the input pair dominates. The pair needs about four times its 6 um2 a side, which adds about 150 fF to each SAR1 top plate, lowers k and moves the MDAC gain and the calibration range with it. That change is left open and the row stands on the pending list.
 
 Offset samples stopped on a time step
-   With the comparator's internal wire estimates in place, 4 of the 120 offset samples (2 at ss_cold, 1 at ss_hot, 1 at ff_hot) stopped on 'timestep too small' at the top-plate node under the trapezoidal default, and the row could not be judged. The offset deck now integrates with gear, and three of the four then run. Sample 20 at ss_cold still stops at 317 ns, and runs with reltol=1e-4 (6.92 mV) or a 0.1 ns step limit (7.10 mV) at about twice the cost, which the 120 samples of CI cannot carry. The row is not met anyway (20.5 mV at tt, 23.1 mV at ss_hot, 19.7 mV at ff_hot, schematic).
+   With the comparator's internal wire estimates in place, 4 of the 120 offset samples (2 at ss_cold, 1 at ss_hot, 1 at ff_hot) stopped on 'timestep too small' at the top-plate node under the trapezoidal default, and the row could not be judged. The offset deck now integrates with gear, and three of the four then run. Sample 20 at ss_cold still stopped at 317 ns. Later the ramp was shortened from 500 to 250 ns so that the 120 samples take less of the CI run, and then one sample each at ss_cold, ss_hot and ff_hot stopped at top1p. With the time step held to 0.25 ns every one of the 120 samples runs, at about 20 s a sample against 33 s for the 500 ns ramp, and the row is measured at every corner (offset bench, 30 samples a corner, 2026-12-20, schematic).
 
 Static preamplifier moved the top-plate attenuation
    A second attempt put a static preamplifier ahead of the StrongARM (NMOS pair of 24 um by 0.75 um a side, 12 kohm rppd loads, three bias units on VBN, so it draws nothing in power-down) and shrank the StrongARM pair to 8 um by 0.2 um with 0.2 um latch devices. The stage-1 MDAC pair grew to 13 um by 2.5 um (32.5 um2, W/L 5.2) and the stage-2 tails became separate instances. The offset bench then gave 10.46, 10.56, 11.17 and 10.79 mV at 3 sigma at tt, ss_cold, ss_hot and ff_hot (30 samples, schematic), with comparator trip sigmas of 2.0 to 2.3 mV and MDAC zero sigmas of 2.4 to 2.7 mV, against the 9 mV design target. Two faults kept it out of the circuit. The preamplifier and the larger pair add about 310 fF to each SAR1 top plate, which lowers k from 0.84 to about 0.70 at mid code, so at tt the residue gain reached only 3.86 even at calibration code 0 (cal_sweep at tt, stopped after code 18). The sampling bench with VBN biased showed the top plates creeping by about 8 mV with a 3 ns time constant after the MSB step at ss_hot. The likely cause, not yet confirmed by a run, is the drain swing of the fully steered preamplifier pair coupling into the top plate through its gate-drain capacitance. Larger MDAC pairs at the same W/L stop near 2.2 mV, because the stage-2 pair (35 um by 0.13 um) adds about 2.1 mV at the input through the kit's fixed length spread, and a stage-1 W/L of 6.2 reached 2.0 mV but gave -47.4 dB THD at ss_cold. The next attempt needs the MDAC gain re-centred for the lower k, a preamplifier whose outputs are clamped or shorted in reset, and a longer stage-2 pair.
+
+Longer channels did not reach the offset target
+   A third attempt kept the top-plate capacitance and lengthened the devices that see the kit's fixed 2 nm length spread (offset bench with its 500 ns ramp at tt, 30 fixed-seed samples, schematic). A 10 um by 0.6 um comparator pair with 0.3 um latch devices lowered the trip sigma only from 5.54 to 5.08 mV. In scratch operating-point runs the length spread moves the gate of the 0.3 um pair by about 0.3 mV against 1.6 mV from its threshold term, so the pair's length was not the cause, and a 5 mV shift on one latch NMOS reaches the input as 2.6 mV. A latch NMOS of 8 um by 0.4 um (ng=4) gave a trip sigma of 3.91 to 4.16 mV with a resolve time of 0.85 ns at ss_cold, while 12 um by 0.5 um gave 5.08 mV and 0.97 ns. A stage-2 MDAC pair of 35 um by 0.2 um with 12.4 um of degeneration and 28 um loads lowered the MDAC zero sigma from 3.02 to 2.46 mV, with THD of -48.02 dB at ss_cold, too close to the -48 dB row (0.3 um pairs left saturation at ff_hot, -38.7 dB). Together they gave 5.02 mV sigma, -15.5 to +14.6 mV at 3 sigma over 29 samples (one stopped on a time step), against 12 mV. The sensitivities predict about 2.9 mV for that comparator, so a term of about 3 mV is not yet explained (sample 5 trips at 7 to 9 mV in every variant). With the pair alone at about 2.25 mV, the 9 mV target needs more pair area or a preamplifier, and so a larger top-plate load. None of these changes is in the circuit.
 
 Residue out of the SAR2 range near full scale
    The first whole signoff run gave an SNDR of 35.8 dB at tt (convert bench, 32 coherent samples at 1.875 MHz, -1 dBFS, schematic). Samples near mid scale are within about 2 LSB of the fitted sine, but samples near either end come out 8 to 14 LSB off with D2 at 0 or 63. In those frames SAR1 ended one step off and the residue that reached SAR2 was beyond 37.5 mV, although a one-step SAR1 error alone leaves it within the redundancy. A DC input of +100 mV converts correctly (D1 = 18, D2 = 37). The errors follow the input amplitude, which points at the large top-plate swings of the first SAR1 trials (SAR1 DAC settling from the input to the start code in the 1.5 ns before the first decision, the comparator's kickback, or charge lost at the top plates). The cause is not found yet, and convert_typ, wake and convert_all stand on the pending list with their figures.
@@ -102,6 +108,9 @@ Resistors not recognised by LVS
 Top-plate wiring larger than its estimate
    The extraction puts about 71 fF on INP and 76 fF on INN (33 fF of it to VSSA and 16.5 fF between the two), against the 5 fF estimates of the schematic, and 42 fF on each output. Estimated from these capacitances, not yet simulated in the whole circuit, it lowers k by about 4.5%, which would move the best calibration codes down by about seven and leave ff_hot (best code 4 on the schematic) without spare codes. The extraction therefore stays in the MDAC's own configuration until the residue gain is re-centred, and the schematic keeps its wire estimates, which LVS refuses as ideal elements.
 
+Calibration weights lost on the extraction
+   With the extracted MDAC in the thalix configuration, cal_sweep gave steps of 2.25 to 2.60% against the 2% row at every corner, and at tt, ss_hot and ff_hot the best code was 0 with 4.0, 8.4 and 11.1% of gain error (signoff sim of cal_sweep on the extraction, 2026-12-20). The top-plate wiring alone only shifts the gain (G(0) of 4.384 on the schematic, 4.207 on the extraction with the bottom-plate wiring removed, tt). The extraction puts 40 to 100 fF on each calibration bottom-plate net (calp3 103 fF, calp4 92 fF, calp0 41 fF), mostly coupling between neighbouring nets on the Metal3 buses under the array, the Metal4 column tracks and about 100 um of trunks to the park switches in the amplifier's PMOS row. An off unit's bottom plate floats, so through this wiring it still loads the top plate. The low bits then step too little and the 15 to 16 transition too much (0.11% and 2.44% at tt), and the range G(0)/G(31) shrinks to 1.12 to 1.13, under the 1.16 spread of the gain over the corners. Gain runs on the extraction with the bottom-plate wiring removed gave a 15 to 16 step of 0.6% and a range of 1.22 at tt, ss_cold and ff_hot. The park switches must move beside the array so that the bottom-plate nets stay short, before the residue gain is re-centred (a 13% longer stage-2 load gave +10.2% gain at -50.81 dB THD at ss_cold on the extraction). Until then signoff/thalix.toml simulates the schematic, the schematic keeps its wire estimates and LVS stays open (with the six estimates removed the layout matches, 102 devices and 14 ports, and the planted open calibration unit is caught by lvs in a copy).
+
 Crossed corners
 ---------------
 
@@ -111,4 +120,4 @@ SAR1 top plate leaked at ff, 85 C and 1.14 V
    The sampling bench gave a settling error of 0.86 mV at ff, 85 C and 1.14 V (0.97 mV with wcs passives) against the 0.3 mV of the sampling_settle row, while ff_hot at 1.26 V gives 0.026 mV. After the MSB decision at full scale one top plate sits at about 1.18 V, above the 1.14 V supply, and the PMOS top-plate switch, whose gate and n-well are at VDDA, conducts below threshold and drifts the plate by about 53 uV/ns. The switch is not mended yet and the case is on the pending list.
 
 Comparator benches started with the latch balanced
-   In a crossed run made while the comparator cells were being changed, the comparator and comparator2 benches each gave one wrong decision at ff, 85 C and 1.14 V. The operating point left the output latch at its balance point, and it fell to one side during the first evaluation, which disturbed the 0.5 mV decision. With the outputs given a starting level, all decisions were right. With the cells of this version the count is 0 at every locked and crossed corner, but the benches still start the latch undefined.
+   In a crossed run made while the comparator cells were being changed, the comparator and comparator2 benches each gave one wrong decision at ff, 85 C and 1.14 V. The operating point left the output latch at its balance point, and it fell to one side during the first evaluation, which disturbed the 0.5 mV decision. With the outputs given a starting level, all decisions were right. Both benches now start the output latch low with an initial condition. At tt they then gave the same resolve times as before (0.50 ns and 0.52 ns) and no wrong decision (comparator and comparator2 benches, signoff sim, 2026-12-20).

@@ -95,12 +95,12 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - 17
      - First-stage offset was 20.4 mV at 3 sigma at tt against 12 mV, with comparator 1 at 5.5 mV sigma and the MDAC input at 3.0 mV.
      - blocks
-     - Comparator 1 and the MDAC each at 2.5 mV sigma or less. A static preamplifier with a larger MDAC pair reached 10.5 to 11.2 mV but lowered the top-plate attenuation by about 17% and disturbed the top plates after large steps, so it is not in the circuit yet.
+     - Comparator 1 and the MDAC each at 2.5 mV sigma or less. A static preamplifier with a larger MDAC pair reached 10.5 to 11.2 mV but lowered the top-plate attenuation by about 17% and disturbed the top plates after large steps, so it is not in the circuit yet. A third attempt with longer latch and stage-2 devices at the same top-plate load reached 5.02 mV sigma at tt. The three attempts are in the design notes.
      - offset at every corner, on the pending list with its figures.
    * - 18
      - A whole-circuit conversion cost 80 to 125 s of one core against the 50 s planned, and gear adds about 20%, so CI took 80 of the 120 minutes that a landing allows.
      - risk
-     - KLU in every whole-circuit deck (the pilot gives 118 s a conversion at tt with gear and KLU), and the configurations run side by side. The sequencer's cells were counted: 1378 transistors, 714 of them in its 21 flops. The kit's flop without Q_N saves 2 of 34 transistors, so the cells were left as they are.
+     - KLU in every whole-circuit deck (the pilot gives 118 s a conversion at tt with gear and KLU), and the configurations run side by side. The sequencer's cells were counted: 1378 transistors, 714 of them in its 21 flops. The kit's flop without Q_N saves 2 of 34 transistors, so the cells were left as they are. The residue gain runs hold the time step to 0.5 ns instead of 0.1 ns (the gain moved by 0.002% at tt), and the offset ramp takes 250 ns instead of 500 ns, so the whole-circuit records start earlier in CI.
      - The CI time recorded in the README and the pilot figure in the design notes.
    * - 19
      - The stage-1 load drops 0.36 V at tt, not the planned 0.2 V, because 0.2 V gave -44.7 dB THD at ss_cold.

@@ -165,11 +165,15 @@ proc ::measure::value_at {times values index time} {
 
 # output codes
 
-proc ::measure::check_vddd {vddd} {
-    check_number $vddd "VDDD"
-    if {$vddd <= 0} {
-        error "VDDD must be positive, not $vddd"
+proc ::measure::check_level {value name} {
+    check_number $value $name
+    if {$value <= 0} {
+        error "$name must be positive, not $value"
     }
+}
+
+proc ::measure::check_vddd {vddd} {
+    check_level $vddd "VDDD"
 }
 
 proc ::measure::strobe_times {data vddd} {
@@ -698,8 +702,8 @@ proc ::measure::decision_audit {data columns levels lead resolution {start {}}} 
     lassign $levels clock_high out_high
     check_number $lead "audit lead"
     check_number $resolution "comparator resolution"
-    check_vddd $clock_high
-    check_vddd $out_high
+    check_level $clock_high "clock level"
+    check_level $out_high "output level"
     if {$lead < 0 || $resolution < 0} {
         error "audit lead and resolution must not be negative"
     }

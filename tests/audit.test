@@ -116,6 +116,10 @@ test audit-1.15 {a garbled start fails} -body {
     measure::decision_audit [record {{5 1}}] {v(inp) v(inn) v(clk) v(out)} {1.2 1.2} 10e-12 0.5e-3 soon
 } -returnCodes error -match glob -result {audit start is not a number*}
 
+test audit-1.16 {a zero output level fails, named as such} -body {
+    measure::decision_audit [record {{5 1}}] {v(inp) v(inn) v(clk) v(out)} {1.2 0} 10e-12 0.5e-3
+} -returnCodes error -result {output level must be positive, not 0}
+
 test audit-1.12 {audit of a written record} {
     set data [measure::read_wrdata [file join $root tests cases audit.txt]]
     count [measure::decision_audit $data {v(xadc.top1n) v(xadc.top1p) v(xadc.ck1) v(xadc.cmp1p)} \

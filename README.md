@@ -29,7 +29,7 @@ The output code is DOUT = 32 D1 + D2 - 16, clipped to 0..1023. Circuits are hand
 
 ## Results
 
-Every figure below comes from a schematic simulation of this version, run bench by bench with `signoff sim` at each corner on 2026-12-20 and again by the CI run of commit 43173c6 (`signoff run`, the same figures), unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). The locked rows are judged again by `make test`. Rows not met are in `signoff/pending` with their figures.
+Every figure below comes from a schematic simulation of this version, run bench by bench with `signoff sim` at each corner on 2026-12-20, unless the bench column says otherwise. The wake and convert figures come from the CI run of commit 43173c6, whose whole-circuit decks and netlists are identical to this version's, byte for byte apart from their paths. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). The locked rows are judged again by `make test`. Rows not met are in `signoff/pending` with their figures.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -38,11 +38,11 @@ Every figure below comes from a schematic simulation of this version, run bench 
 | MDAC settling tau (ns) | at most 4 | 2.54 | 3.08 | 2.68 | 2.09 | mdac_thd |
 | MDAC and bias power (uW) | about 400 | 430 | 258 | 411 | 684 | mdac_thd |
 | calibration step (%) | at most 2 | 0.80 | 0.86 | 0.82 | 0.83 | cal_sweep |
-| best calibration code error (%) | at most 1 | 0.11 | 0.01 | 0.06 | 0.26 | cal_sweep |
+| best calibration code error (%) | at most 1 | 0.12 | 0.01 | 0.08 | 0.26 | cal_sweep |
 | best calibration code | | 13 | 23 | 6 | 4 | cal_sweep |
 | spare calibration codes | at least 2 | 13 | 8 | 6 | 4 | cal_sweep |
 | residue memory after overload (%) | | -0.01 | 0.00 | -0.38 | -0.59 | cal_sweep |
-| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.5 | not measured | 23.1 | 19.7 | offset |
+| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.6 | 20.2 | 23.3 | 19.8 | offset |
 | comparator 1 resolve time, 0.5 mV (ns) | at most 1.2 | 0.50 | 0.82 | 0.73 | 0.37 | comparator |
 | comparator 2 resolve time, 1 mV over 0.60 to 0.85 V (ns) | at most 1.2 | 0.52 | 0.81 | 0.74 | 0.39 | comparator2 |
 | bottom-plate tracking error at 12 ns (mV) | at most 0.3 | 0.005 | 0.019 | 0.014 | 0.003 | sampling |
@@ -57,9 +57,9 @@ Every figure below comes from a schematic simulation of this version, run bench 
 | frames with D1 not equal to the forced code | 0 | 0 | | | | calmode |
 | power-down current, clock running (uA) | at most 5 | | | | 2.19 | pd |
 
-The CI run also gave the bias start-up (at most 69.0 ns at ss_hot against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision). SINAD misses at tt and ss_hot, where the first samples after wake-up sit about 1 LSB above later samples of the same code. The offset row is not met (at ss_cold one of the 30 samples stops on a time step, and the other 29 give 20.3 mV), and a preamplifier that meets it is described in the design notes with the reason it is not in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
+The CI run also gave the bias start-up (at most 69.0 ns at ss_hot against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision). SINAD misses at tt and ss_hot. The error sits in the SAR1 top-plate residue of the samples next to the input's peaks, and its cause is not found yet (design notes). The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
 
-The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl` and judged in `signoff/mdac.toml` on its extraction (DRC clean; LVS waits until the schematic drops its wire estimates), while `signoff/thalix.toml` still simulates its schematic.
+The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl` and judged in `signoff/mdac.toml` on its extraction (DRC clean; LVS waits until the schematic drops its wire estimates), while `signoff/thalix.toml` still simulates its schematic, because the wiring of the calibration bottom plates upsets the binary weights of the array on the extraction.
 
 ## Tools
 
@@ -75,7 +75,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make layout`, `make layout-plot` | draws the MDAC into `build/layout/mdac.gds`, and renders `doc/mdac_layout.png` from it |
 | `make pilot CORNER=tt` | prints the CPU seconds of one whole-circuit conversion |
 
-`.ci/run` installs what is missing and calls `make test`. On commit 43173c6 it took 99.8 minutes (5986 s) on this machine's eight cores, just inside the 100 minutes that CI is held to. The wake and convert records are its critical path: they start about 15 minutes in, behind the offset samples, and each takes about 75 minutes.
+`.ci/run` installs what is missing and calls `make test`, which is held to 100 minutes on this machine's eight cores. On commit 43173c6 it took 99.8 minutes (5986 s). The wake and convert records are its critical path, and each takes about 75 minutes. They start behind the calibration sweep and the offset samples, and this version shortens both: a calibration sweep takes about 10 instead of 15 minutes a corner, and an offset sample about 20 instead of 33 seconds.
 
 ## Layout of the repository
 
