@@ -57,7 +57,7 @@ Every figure below comes from a schematic simulation of this version, run bench 
 | frames with D1 not equal to the forced code | 0 | 0 | | | | calmode |
 | power-down current, clock running (uA) | at most 5 | | | | 2.19 | pd |
 
-The CI run also gave the bias start-up (at most 69.0 ns at ss_hot against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision). SINAD misses at tt and ss_hot. The error sits in the SAR1 top-plate residue of the samples next to the input's peaks, and its cause is not found yet (design notes). The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
+The CI run also gave the bias start-up (at most 69.0 ns at ss_hot against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision). SINAD misses at tt and ss_hot. The error sits in the SAR1 top-plate residue of the samples next to the input's peaks and follows the floating bottom plates of the off calibration units, which are not mended yet (design notes). The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
 
 The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl` and judged in `signoff/mdac.toml` on its extraction (DRC clean; LVS waits until the schematic drops its wire estimates), while `signoff/thalix.toml` still simulates its schematic, because the wiring of the calibration bottom plates upsets the binary weights of the array on the extraction.
 
