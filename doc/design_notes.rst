@@ -58,7 +58,7 @@ Audit counted decisions on empty top plates
    The first version of the audit found 4 wrong comparator 2 decisions in the wake record at ss_cold and in the convert record at tt, with -75 to -141 mV at the inputs. All of them came before the first strobe, when the SAR2 top plates still sat near ground after power-down (0.002 V and 0.077 V at ss_cold), far below comparator 2's input range, and none of them converts a sample. The audit now judges the decisions from the first strobe on and prints how many it left out. On the records of 2026-12-20 (signoff sim of wake at every corner and of convert and calmode at tt, schematic) every judged decision agrees with its input: 163 of comparator 1 and 193 of comparator 2 in each wake record.
 
 Wake-up record below its SINAD at tt and ss_hot
-   The wake record gives 53.95 dB at tt and 54.48 dB at ss_hot against the 56 dB of convert_all (schematic, CI run of the previous version). A rerun of the first 760 ns at tt that saved the inner nodes (same deck and codes as the CI record) located the error. D2 follows the SAR2 top plates within 0.56 LSB of a straight line, the MDAC output follows 4.989 times the SAR1 top-plate residue within 0.53 mV from 76 ns on, the SAR1 bottom plates are within 0.5 mV of the input at the end of tracking, and the sampling edges are spaced evenly within 7 ps. Against the sampled input the codes stay within 1 LSB of a straight line from 176 to 626 ns, but miss by -2.7 and -1.5 LSB at 76 and 126 ns and by -1.9 LSB at 676 ns, the samples next to the input's peaks, and the SAR1 top-plate residue carries the same errors (2.4, 1.2 and 1.7 mV). During the first SAR1 trials at full scale the top plates swing from 0.22 V to 1.21 V, above VDDA. Leakage through the PMOS top-plate switches and calibration park switches was suspected, because a 16 um switch conducts 0.27 nA at tt with its top-plate side at 1.2 V (2.3 nA at ss_hot), but the same rerun with the n-wells of those switches at 1.6 V gave the same errors (2.7, 1.4 and 2.0 mV), so leakage of the switches' wells is not the cause. The same 760 ns rerun with every calibration bit set (no off unit, so no floating bottom plate) cut the errors to 1.1, 0.7 and 0.8 mV, and with every bit clear (31 floating units a side) they grew to 5.8, 2.7 and 3.3 mV. In that last run the floating bottom plates of bit 4 sat at a mean of 1.35 V just after the release and drifted down to 1.21 V by 750 ns, and they swung up to 1.73 V at the input's peaks. So the off units' bottom plates start above VDDA after the release and ride higher still at the peaks, the park PMOS then conducts from drain to source with its gate at VDDA (raising its well does not stop the channel), charge is lost from the top plates, and the loss fades as the nodes come down over the first microsecond. Why the bottom plates start so high was not examined. The fix to try is to park the off units to VCM while the top plates track, so that they float only during the conversion and start each one at VCM, which needs a track input on the MDAC.
+   The wake record gives 53.95 dB at tt and 54.48 dB at ss_hot against the 56 dB of convert_all (schematic, CI run of the previous version). A rerun of the first 760 ns at tt that saved the inner nodes (same deck and codes as the CI record) located the error. D2 follows the SAR2 top plates within 0.56 LSB of a straight line, the MDAC output follows 4.989 times the SAR1 top-plate residue within 0.53 mV from 76 ns on, the SAR1 bottom plates are within 0.5 mV of the input at the end of tracking, and the sampling edges are spaced evenly within 7 ps. Against the sampled input the codes stay within 1 LSB of a straight line from 176 to 626 ns, but miss by -2.7 and -1.5 LSB at 76 and 126 ns and by -1.9 LSB at 676 ns, the samples next to the input's peaks, and the SAR1 top-plate residue carries the same errors (2.4, 1.2 and 1.7 mV). During the first SAR1 trials at full scale the top plates swing from 0.22 V to 1.21 V, above VDDA. Leakage through the PMOS top-plate switches and calibration park switches was suspected, because a 16 um switch conducts 0.27 nA at tt with its top-plate side at 1.2 V (2.3 nA at ss_hot), but the same rerun with the n-wells of those switches at 1.6 V gave the same errors (2.7, 1.4 and 2.0 mV), so leakage of the switches' wells is not the cause. The same 760 ns rerun with every calibration bit set (no off unit, so no floating bottom plate) cut the errors to 1.1, 0.7 and 0.8 mV, and with every bit clear (31 floating units a side) they grew to 5.8, 2.7 and 3.3 mV. The decision audit passed on the original rerun, the raised-well rerun and the all-set rerun, but found two inverted comparator 1 decisions (-2.4 and +2.9 mV at 90.5 and 540.5 ns) in the all-clear rerun, so its figures only show the trend. In that last run the floating bottom plates of bit 4 sat at a mean of 1.35 V just after the release and drifted down to 1.21 V by 750 ns, and they swung up to 1.73 V at the input's peaks. So the off units' bottom plates start above VDDA after the release and ride higher still at the peaks, the park PMOS then conducts from drain to source with its gate at VDDA (raising its well does not stop the channel), charge is lost from the top plates, and the loss fades as the nodes come down over the first microsecond. Why the bottom plates start so high was not examined. The fix to try is to park the off units to VCM while the top plates track, so that they float only during the conversion and start each one at VCM, which needs a track input on the MDAC.
 
 Input amplitude doubled in the first pilot
    The first pilot converted every sample as 31 and 63. The bench gave the sine 1.07 V of peak a side instead of 0.267 V, because the -1 dBFS amplitude was taken from the 1.2 V peak-to-peak span and not the 0.6 V differential peak. A run with a DC input of +100 mV then gave D1 = 18 and D2 = 37, the values expected for a residue gain of 3.95, and the benches were corrected.
