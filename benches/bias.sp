@@ -27,14 +27,14 @@ RREFN refn_src vrefn 10
 
 * copy a
 XBIASA vdda 0 pda vbna bias
-XMDACA vdda_mdac 0 cma cma outpa outna vbna cal4a lowa lowa lowa lowa cal4a cma mdac
+XMDACA vdda_mdac 0 cma cma outpa outna vbna cal4a lowa lowa lowa lowa lowa cal4a cma mdac
 XSAR2A vdda 0 vrefp vrefn outpa outna toppa topna lowa lowa lowa lowa cal4a lowa cal4a lowa sar2_dac
 CCMPPA toppa 0 15f $ comparator 2 input estimate
 CCMPNA topna 0 15f $ comparator 2 input estimate
 
 * copy b
 XBIASB vddb 0 pdb vbnb bias
-XMDACB vddb_mdac 0 cmb cmb outpb outnb vbnb cal4b lowb lowb lowb lowb cal4b cmb mdac
+XMDACB vddb_mdac 0 cmb cmb outpb outnb vbnb cal4b lowb lowb lowb lowb lowb cal4b cmb mdac
 XSAR2B vddb 0 vrefp vrefn outpb outnb toppb topnb lowb lowb lowb lowb cal4b lowb cal4b lowb sar2_dac
 CCMPPB toppb 0 15f $ comparator 2 input estimate
 CCMPNB topnb 0 15f $ comparator 2 input estimate

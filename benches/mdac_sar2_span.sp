@@ -18,7 +18,7 @@ XBIAS vdda 0 pd vbn bias
 VCM cm_src 0 dc 0.8
 RCMP cm_src inp 100
 RCMN cm_src inn 100
-XMDAC vdda 0 inp inn outp outn vbn low low low low low high cm_src mdac
+XMDAC vdda 0 inp inn outp outn vbn low low low low low low high cm_src mdac
 
 * sar2 tracks until 50 ns, then c5 falls at 60 ns
 VTRK trk_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)

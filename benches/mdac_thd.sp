@@ -40,7 +40,7 @@ RSHORT short_src short 1k
 * calibration park level
 VCMC vcm_src 0 dc 0.8
 RCMC vcm_src vcm 100
-XMDAC vdda 0 inp inn outp outn vbn short low low low low high vcm mdac
+XMDAC vdda 0 inp inn outp outn vbn short low low low low low high vcm mdac
 
 * sar2 dac tracking
 XSAR2 vdda2 0 vrefp vrefn outp outn topp topn low low low low high low high low sar2_dac

@@ -3,7 +3,8 @@ first-stage comparator and mdac input offset at the sar1 top plates
 * decision), with the comparator deciding every clock and the mdac tracking it
 
 * at the trapezoidal default 4 of 120 samples stopped on a time step at the top plate,
-* and with gear 3 of 120 still did so unless the step is held to 0.25 ns
+* and with gear 3 of 120 still did so unless the step is held to 0.25 ns (0.2 ns
+* since the mdac has its park gates, which stopped one more at 0.25 ns)
 .option method=gear
 
 vdda vdda 0 {vdd}
@@ -24,7 +25,7 @@ xcmp vdda 0 top1n top1p ck outp outn valid comparator
 xbias vdda 0 pd vbn bias
 vcm vcms 0 0.8
 rcm vcms vcm 100
-xmdac vdda 0 top1p top1n resp resn vbn lo lo lo lo lo hi vcm mdac
+xmdac vdda 0 top1p top1n resp resn vbn lo lo lo lo lo lo hi vcm mdac
 * sar2 top plates, estimate
 cresp resp 0 0.6p
 cresn resn 0 0.6p
@@ -32,7 +33,7 @@ cresn resn 0 0.6p
 .control
 set num_threads=1
 save v(vdda) v(top1p) v(top1n) v(outp) v(resp) v(resn)
-tran 0.5n 280n 0 0.25n
+tran 0.5n 280n 0 0.2n
 let half = 0.5*v(vdda)[0]
 meas tran trip when v(outp)=$&half fall=1 td=25n
 let vres = v(resp)-v(resn)

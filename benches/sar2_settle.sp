@@ -21,7 +21,7 @@ vcm cm_src 0 0.8
 rcmp cm_src inp 100
 rcmn cm_src inn 100
 xbias vdda 0 lo vbn bias
-xmdac vdda 0 inp inn resp resn vbn lo lo lo lo lo hi cm_src mdac
+xmdac vdda 0 inp inn resp resn vbn lo lo lo lo lo lo hi cm_src mdac
 cwresp resp 0 10f $ wire estimate
 cwresn resn 0 10f $ wire estimate
 

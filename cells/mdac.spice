@@ -1,4 +1,4 @@
-.subckt mdac VDDA VSSA INP INN OUTP OUTN VBN SHORT CAL0 CAL1 CAL2 CAL3 CAL4 VCM
+.subckt mdac VDDA VSSA INP INN OUTP OUTN VBN SHORT TRK CAL0 CAL1 CAL2 CAL3 CAL4 VCM
 
 * stage 1
 XM1A o1n INP tail1 VSSA sg13_lv_nmos w=7u l=1.5u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u $ w*l of 10.5 um2 for about 1.7 mv of pair offset sigma, w/l sets the gain of 2.3
@@ -92,17 +92,34 @@ XCCN4_13 INN caln4 cap_cmim w=2.72u l=2.72u
 XCCN4_14 INN caln4 cap_cmim w=2.72u l=2.72u
 XCCN4_15 INN caln4 cap_cmim w=2.72u l=2.72u
 * an off bottom plate follows the top plate, so it is parked near vcm; a switch to
-* vssa let it fall below ground on the low side and leak charge through the off nmos
-XMCI0 calb0 CAL0 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* vssa let it fall below ground on the low side and leak charge through the off nmos.
+* an off unit is also parked while the top plates track (TRK high): left floating
+* through power-down its plate rose above vdda and its park switch lost charge at the
+* input peaks, so now every conversion starts it at vcm with no charge on it
+XMTI trkn TRK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small load on the sequencer's track line
+XMTJ trkn TRK VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMTK trkd trkn VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives the five nor inputs
+XMTL trkd trkn VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMCI0 calm0 CAL0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series width follows the park switch it drives
+XMCK0 calb0 trkd calm0 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMCJ0 calb0 CAL0 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMCI1 calb1 CAL1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCL0 calb0 trkd VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCI1 calm1 CAL1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMCK1 calb1 trkd calm1 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMCJ1 calb1 CAL1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMCI2 calb2 CAL2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCL1 calb1 trkd VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCI2 calm2 CAL2 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMCK2 calb2 trkd calm2 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMCJ2 calb2 CAL2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMCI3 calb3 CAL3 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCL2 calb2 trkd VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCI3 calm3 CAL3 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMCK3 calb3 trkd calm3 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMCJ3 calb3 CAL3 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMCI4 calb4 CAL4 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCL3 calb3 trkd VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCI4 calm4 CAL4 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ the park switch is off about 0.2 ns after tracking ends, 0.16 ns before the sar1 bottom plates move at tt
+XMCK4 calb4 trkd calm4 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMCJ4 calb4 CAL4 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCL4 calb4 trkd VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMCP0 calp0 calb0 VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pmos, 0.8 v of drive from vcm; width follows the bit weight
 XMCP1 calp1 calb1 VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMCP2 calp2 calb2 VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

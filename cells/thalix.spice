@@ -14,7 +14,7 @@ xsar1 VDDA VSSA VINP VINN VREF1P VREF1N VCM top1p top1n trkb PD
 xbias VDDA VSSA PD vbn bias
 
 * the residue comes out inverted (top plates fall as the input rises), and sar2 keeps that sign
-xmdac VDDA VSSA top1p top1n resp resn vbn short cal0r cal1r cal2r cal3r cal4r VCM mdac
+xmdac VDDA VSSA top1p top1n resp resn vbn short trkt cal0r cal1r cal2r cal3r cal4r VCM mdac
 
 xsar2 VDDA VSSA VREF2P VREF2N resp resn top2p top2n
 + c2_1 c2_2 c2_3 c2_4 c2_5 dp2 trk2 sht2 ck2 cmp2p cmp2n sar2

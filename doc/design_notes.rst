@@ -58,7 +58,7 @@ Audit counted decisions on empty top plates
    The first version of the audit found 4 wrong comparator 2 decisions in the wake record at ss_cold and in the convert record at tt, with -75 to -141 mV at the inputs. All of them came before the first strobe, when the SAR2 top plates still sat near ground after power-down (0.002 V and 0.077 V at ss_cold), far below comparator 2's input range, and none of them converts a sample. The audit now judges the decisions from the first strobe on and prints how many it left out. On the records of 2026-12-20 (signoff sim of wake at every corner and of convert and calmode at tt, schematic) every judged decision agrees with its input: 163 of comparator 1 and 193 of comparator 2 in each wake record.
 
 Wake-up record below its SINAD at tt and ss_hot
-   The wake record gives 53.95 dB at tt and 54.48 dB at ss_hot against the 56 dB of convert_all (schematic, CI run of the previous version). A rerun of the first 760 ns at tt that saved the inner nodes (same deck and codes as the CI record) located the error. D2 follows the SAR2 top plates within 0.56 LSB of a straight line, the MDAC output follows 4.989 times the SAR1 top-plate residue within 0.53 mV from 76 ns on, the SAR1 bottom plates are within 0.5 mV of the input at the end of tracking, and the sampling edges are spaced evenly within 7 ps. Against the sampled input the codes stay within 1 LSB of a straight line from 176 to 626 ns, but miss by -2.7 and -1.5 LSB at 76 and 126 ns and by -1.9 LSB at 676 ns, the samples next to the input's peaks, and the SAR1 top-plate residue carries the same errors (2.4, 1.2 and 1.7 mV). During the first SAR1 trials at full scale the top plates swing from 0.22 V to 1.21 V, above VDDA. Leakage through the PMOS top-plate switches and calibration park switches was suspected, because a 16 um switch conducts 0.27 nA at tt with its top-plate side at 1.2 V (2.3 nA at ss_hot), but the same rerun with the n-wells of those switches at 1.6 V gave the same errors (2.7, 1.4 and 2.0 mV), so leakage of the switches' wells is not the cause. The same 760 ns rerun with every calibration bit set (no off unit, so no floating bottom plate) cut the errors to 1.1, 0.7 and 0.8 mV, and with every bit clear (31 floating units a side) they grew to 5.8, 2.7 and 3.3 mV. The decision audit passed on the original rerun, the raised-well rerun and the all-set rerun, but found two inverted comparator 1 decisions (-2.4 and +2.9 mV at 90.5 and 540.5 ns) in the all-clear rerun, so its figures only show the trend. In that last run the floating bottom plates of bit 4 sat at a mean of 1.35 V just after the release and drifted down to 1.21 V by 750 ns, and they swung up to 1.73 V at the input's peaks. So the off units' bottom plates start above VDDA after the release and ride higher still at the peaks, the park PMOS then conducts from drain to source with its gate at VDDA (raising its well does not stop the channel), charge is lost from the top plates, and the loss fades as the nodes come down over the first microsecond. Why the bottom plates start so high was not examined. The fix to try is to park the off units to VCM while the top plates track, so that they float only during the conversion and start each one at VCM, which needs a track input on the MDAC.
+   The wake record gives 53.95 dB at tt and 54.48 dB at ss_hot against the 56 dB of convert_all (schematic, CI run of the previous version). A rerun of the first 760 ns at tt that saved the inner nodes (same deck and codes as the CI record) located the error. D2 follows the SAR2 top plates within 0.56 LSB of a straight line, the MDAC output follows 4.989 times the SAR1 top-plate residue within 0.53 mV from 76 ns on, the SAR1 bottom plates are within 0.5 mV of the input at the end of tracking, and the sampling edges are spaced evenly within 7 ps. Against the sampled input the codes stay within 1 LSB of a straight line from 176 to 626 ns, but miss by -2.7 and -1.5 LSB at 76 and 126 ns and by -1.9 LSB at 676 ns, the samples next to the input's peaks, and the SAR1 top-plate residue carries the same errors (2.4, 1.2 and 1.7 mV). During the first SAR1 trials at full scale the top plates swing from 0.22 V to 1.21 V, above VDDA. Leakage through the PMOS top-plate switches and calibration park switches was suspected, because a 16 um switch conducts 0.27 nA at tt with its top-plate side at 1.2 V (2.3 nA at ss_hot), but the same rerun with the n-wells of those switches at 1.6 V gave the same errors (2.7, 1.4 and 2.0 mV), so leakage of the switches' wells is not the cause. The same 760 ns rerun with every calibration bit set (no off unit, so no floating bottom plate) cut the errors to 1.1, 0.7 and 0.8 mV, and with every bit clear (31 floating units a side) they grew to 5.8, 2.7 and 3.3 mV. The decision audit passed on the original rerun, the raised-well rerun and the all-set rerun, but found two inverted comparator 1 decisions (-2.4 and +2.9 mV at 90.5 and 540.5 ns) in the all-clear rerun, so its figures only show the trend. In that last run the floating bottom plates of bit 4 sat at a mean of 1.35 V just after the release and drifted down to 1.21 V by 750 ns, and they swung up to 1.73 V at the input's peaks. So the off units' bottom plates start above VDDA after the release and ride higher still at the peaks, the park PMOS then conducts from drain to source with its gate at VDDA (raising its well does not stop the channel), charge is lost from the top plates, and the loss fades as the nodes come down over the first microsecond. Why the bottom plates start so high was not examined. The off units are now parked to VCM while the top plates track. The MDAC has a track input (TRK, from the sequencer's TRKT), and each bit's inverter became a NOR of its CAL bit and the buffered track line, so an off unit floats only from the end of tracking and starts every conversion with no charge on it. In a rerun of the first 760 ns at tt with the same codes, the park gates passed 0.45 V about 0.21 ns after TRKT fell, 0.16 ns before EN1 rose, the top-plate residue errors at 76, 126 and 676 ns fell to 1.0, 0.7 and 0.8 mV (the figures of the all-set run), and the audit found no wrong decision. The wake records then gave SINAD of 60.58 dB at tt and 61.03 dB at ss_hot with largest errors of 0.53 and 0.57 LSB (signoff sim of wake, 2026-12-21, schematic). The residue memory after an overloaded frame, which cal_sweep reads from the 15 to 16 gap, fell from -0.38 and -0.59% to -0.03 and -0.01% at ss_hot and ff_hot (cal_sweep, 2026-12-21), so the floating plates had also carried charge from one frame to the next. The off bottom plates of bit 4 still reach 1.29 V at the input's peaks (top plates up to 1.27 V), because they start each conversion about 60 mV above VCM on both sides once the park and top-plate switches have opened.
 
 Input amplitude doubled in the first pilot
    The first pilot converted every sample as 31 and 63. The bench gave the sine 1.07 V of peak a side instead of 0.267 V, because the -1 dBFS amplitude was taken from the 1.2 V peak-to-peak span and not the 0.6 V differential peak. A run with a DC input of +100 mV then gave D1 = 18 and D2 = 37, the values expected for a residue gain of 3.95, and the benches were corrected.
@@ -85,7 +85,7 @@ First-stage offset above its limit
    The offset bench at tt with 30 fixed-seed samples gave a comparator trip sigma of 5.5 mV and an MDAC input zero sigma of 3.0 mV, so the combined 3-sigma figure was 20.4 mV against the 12 mV row (schematic). The comparator had been sized for 2.2 mV from an estimate of the pair's matching alone. Its latch devices were 3 um by 0.13 um. A first attempt at 6 um by 0.26 um for both latch pairs, with the input pair unchanged, lowered the total sigma to 5.45 mV (28 of 30 samples ran; two stopped on a time step at the top-plate node) and left the 1 mV resolve time at 0.76 ns at ss_cold, so the input pair dominates. The pair needs about four times its 6 um2 a side, which adds about 150 fF to each SAR1 top plate, lowers k and moves the MDAC gain and the calibration range with it. That change is left open and the row stands on the pending list.
 
 Offset samples stopped on a time step
-   With the comparator's internal wire estimates in place, 4 of the 120 offset samples (2 at ss_cold, 1 at ss_hot, 1 at ff_hot) stopped on 'timestep too small' at the top-plate node under the trapezoidal default, and the row could not be judged. The offset deck now integrates with gear, and three of the four then run. Sample 20 at ss_cold still stopped at 317 ns. Later the ramp was shortened from 500 to 250 ns so that the 120 samples take less of the CI run, and then one sample each at ss_cold, ss_hot and ff_hot stopped at top1p. With the time step held to 0.25 ns every one of the 120 samples runs, at about 20 s a sample against 33 s for the 500 ns ramp, and the row is measured at every corner (offset bench, 30 samples a corner, 2026-12-20, schematic).
+   With the comparator's internal wire estimates in place, 4 of the 120 offset samples (2 at ss_cold, 1 at ss_hot, 1 at ff_hot) stopped on 'timestep too small' at the top-plate node under the trapezoidal default, and the row could not be judged. The offset deck now integrates with gear, and three of the four then run. Sample 20 at ss_cold still stopped at 317 ns. Later the ramp was shortened from 500 to 250 ns so that the 120 samples take less of the CI run, and then one sample each at ss_cold, ss_hot and ff_hot stopped at top1p. With the time step held to 0.25 ns every one of the 120 samples runs, at about 20 s a sample against 33 s for the 500 ns ramp, and the row is measured at every corner (offset bench, 30 samples a corner, 2026-12-20, schematic). When the MDAC gained its park gates, sample 10 at ss_cold stopped again at 120 ns at top1p, although the gates sit at fixed levels in this bench. With the step held to 0.2 ns all 120 samples ran again and gave the same figures within 0.1 mV (offset bench, 30 samples a corner, 2026-12-21, schematic).
 
 Static preamplifier moved the top-plate attenuation
    A second attempt put a static preamplifier ahead of the StrongARM (NMOS pair of 24 um by 0.75 um a side, 12 kohm rppd loads, three bias units on VBN, so it draws nothing in power-down) and shrank the StrongARM pair to 8 um by 0.2 um with 0.2 um latch devices. The stage-1 MDAC pair grew to 13 um by 2.5 um (32.5 um2, W/L 5.2) and the stage-2 tails became separate instances. The offset bench then gave 10.46, 10.56, 11.17 and 10.79 mV at 3 sigma at tt, ss_cold, ss_hot and ff_hot (30 samples, schematic), with comparator trip sigmas of 2.0 to 2.3 mV and MDAC zero sigmas of 2.4 to 2.7 mV, against the 9 mV design target. Two faults kept it out of the circuit. The preamplifier and the larger pair add about 310 fF to each SAR1 top plate, which lowers k from 0.84 to about 0.70 at mid code, so at tt the residue gain reached only 3.86 even at calibration code 0 (cal_sweep at tt, stopped after code 18). The sampling bench with VBN biased showed the top plates creeping by about 8 mV with a 3 ns time constant after the MSB step at ss_hot. The likely cause, not yet confirmed by a run, is the drain swing of the fully steered preamplifier pair coupling into the top plate through its gate-drain capacitance. Larger MDAC pairs at the same W/L stop near 2.2 mV, because the stage-2 pair (35 um by 0.13 um) adds about 2.1 mV at the input through the kit's fixed length spread, and a stage-1 W/L of 6.2 reached 2.0 mV but gave -47.4 dB THD at ss_cold. The next attempt needs the MDAC gain re-centred for the lower k, a preamplifier whose outputs are clamped or shorted in reset, and a longer stage-2 pair.
@@ -111,13 +111,16 @@ Top-plate wiring larger than its estimate
 Calibration weights lost on the extraction
    With the extracted MDAC in the thalix configuration, cal_sweep gave steps of 2.25 to 2.60% against the 2% row at every corner, and at tt, ss_hot and ff_hot the best code was 0 with 4.0, 8.4 and 11.1% of gain error (signoff sim of cal_sweep on the extraction, 2026-12-20). The top-plate wiring alone only shifts the gain (G(0) of 4.384 on the schematic, 4.207 on the extraction with the bottom-plate wiring removed, tt). The extraction puts 40 to 100 fF on each calibration bottom-plate net (calp3 103 fF, calp4 92 fF, calp0 41 fF), mostly coupling between neighbouring nets on the Metal3 buses under the array, the Metal4 column tracks and about 100 um of trunks to the park switches in the amplifier's PMOS row. An off unit's bottom plate floats, so through this wiring it still loads the top plate. The low bits then step too little and the 15 to 16 transition too much (0.11% and 2.44% at tt), and the range G(0)/G(31) shrinks to 1.12 to 1.13, under the 1.16 spread of the gain over the corners. Gain runs on the extraction with the bottom-plate wiring removed gave a 15 to 16 step of 0.6% and a range of 1.22 at tt, ss_cold and ff_hot. The park switches must move beside the array so that the bottom-plate nets stay short, before the residue gain is re-centred (a 13% longer stage-2 load gave +10.2% gain at -50.81 dB THD at ss_cold on the extraction). Until then signoff/thalix.toml simulates the schematic, the schematic keeps its wire estimates and LVS stays open (with the six estimates removed the layout matches, 102 devices and 14 ports, and the planted open calibration unit is caught by lvs in a copy).
 
+Calibration steps uneven with the switches beside the array
+   The park switches, their NOR gates and the track buffer now sit in rows under the array, and the array's Metal4 column tracks drop straight onto the bottom-plate buses of the park row. The calibration bottom-plate nets fell from 37 to 104 fF to 11 to 56 fF (signoff extract, 2026-12-21), and LVS matches (116 devices, 15 ports) once the six wire estimates are removed from a copy of the schematic. On that extraction cal_sweep gave steps of 1.72, 1.80 and 1.62% at tt, ss_cold and ff_hot, under the 2% row, but the best code was 0 at tt and ff_hot (0.15% and 7.2% gain error) with no spare code, against 13 with 13 spare at ss_cold (signoff sim of cal_sweep with the layout key in a copy of the configuration). The large steps are 15 to 16 and 7 to 8 (1.72% and 1.51% at tt), while every other step is under 0.7%. Each bottom-plate net carries a fixed 9 to 10 fF of park device, stubs, bus and column track, which is 11.4 fF for the single unit of bit 0 but about 3.5 fF a unit for bit 4. A bit adds its capacitance in series with that wiring to the top plate while it is off, so the small bits step too little. Spreading the column tracks to 1.5 um lowered calp3 and calp4 further and made the 15 to 16 step larger (1.91% at tt). The wiring a unit must be made equal across the bits, or the unit counts trimmed to the extracted weights, and then the residue gain re-centred (G(0) is 4.006 at tt on this extraction). Until then signoff/thalix.toml simulates the schematic.
+
 Crossed corners
 ---------------
 
 The crossed target (make crossed, one simulation at a time) ran each block's shortest bench on this version at eight crossings of the specification's ranges on 2026-12-20 from 13:56 to 14:58 UTC: ff at 85 C and 1.14 V with bcs passives, ss at -40 C and 1.26 V with wcs passives, ss with bcs passives and ff with wcs passives at 1.14 V and both -40 C and 85 C, and sf and fs at 27 C (schematic). All 56 runs met the rows that the configuration had at that time. The worst figures were THD of -50.78 dB (ff, wcs, -40 C), comparator resolve times of 0.82 ns and 0.81 ns (ss, bcs, -40 C), a bias start-up of 64.5 ns (ss, bcs, 85 C) and a SAR2 settling error of 0.0013 LSB (ff, wcs, -40 C). The sampling rows were added after that run, and two crossings miss sampling_settle (below). At ff, 85 C and 1.14 V the stage-2 output common mode is 0.616 V, under the 0.65 V of the headroom table, with THD still at -51.7 dB.
 
 SAR1 top plate leaked at ff, 85 C and 1.14 V
-   The sampling bench gave a settling error of 0.86 mV at ff, 85 C and 1.14 V (0.97 mV with wcs passives) against the 0.3 mV of the sampling_settle row, while ff_hot at 1.26 V gives 0.026 mV. After the MSB decision at full scale one top plate sits at about 1.18 V, above the 1.14 V supply, and the PMOS top-plate switch, whose gate and n-well are at VDDA, conducts below threshold and drifts the plate by about 53 uV/ns. The switch is not mended yet and the case is on the pending list.
+   The sampling bench gave a settling error of 0.86 mV at ff, 85 C and 1.14 V (0.97 mV with wcs passives) against the 0.3 mV of the sampling_settle row, while ff_hot at 1.26 V gives 0.026 mV. After the MSB decision at full scale one top plate sits at about 1.18 V, above the 1.14 V supply, and the PMOS top-plate switch, whose gate and n-well are at VDDA, conducts below threshold and drifts the plate by about 53 uV/ns. Scratch runs of the same bench at that crossing (2026-12-21, schematic) showed that the channel conducts: with the switch gates driven to 1.6 V after tracking the error fell to 0.07 mV, while removing the switches' drain and source junctions left it at 0.88 mV. A 24 um by 0.2 um switch gave 0.58 mV and 36 um by 0.3 um gave 0.82 mV, an n-well that follows the higher of VDDA and the plate gave 0.70 mV, and two 32 um switches in series gave 1.67 mV, because their middle node takes charge from the plate. Of these runs only the raised gate met the row, so the fix to try is a gate drive boosted above VDDA while the plates float. It is not built yet and the case is on the pending list.
 
 Comparator benches started with the latch balanced
    In a crossed run made while the comparator cells were being changed, the comparator and comparator2 benches each gave one wrong decision at ff, 85 C and 1.14 V. The operating point left the output latch at its balance point, and it fell to one side during the first evaluation, which disturbed the 0.5 mV decision. With the outputs given a starting level, all decisions were right. Both benches now start the output latch low with an initial condition. At tt they then gave the same resolve times as before (0.50 ns and 0.52 ns) and no wrong decision (comparator and comparator2 benches, signoff sim, 2026-12-20).

@@ -24,8 +24,12 @@ set short1_wp 4
 set short2_wp 4
 set short2_wn 2
 set switch_l 0.13
-set cal_inv_wp 0.5
-set cal_inv_wn 0.5
+set track_inv_wp 1
+set track_inv_wn 0.5
+set track_drive_wp 4
+set track_drive_wn 2
+set cal_nor_wp {1 1 2 4 4}
+set cal_nor_wn 0.5
 set cal_park_w {1 2 4 8 16}
 set cal_unit 2.72
 
@@ -148,7 +152,7 @@ set row_load1 [load_row $load1_w $load1_l o1n o1p {}]
 set degen [list [rppd $degen_w $degen_l] {R1 tail2a R2 tail2b}]
 set row_load2 [load_row $load2_w $load2_l OUTP OUTN [list $degen]]
 
-# output shorts and calibration switches
+# output shorts
 set row_logic_n [list \
     [list [nmos $short_inv_wn $switch_l top] {D shortb G SHORT S VSSA}] \
     [list [nmos $short2_wn $switch_l top] {D OUTP G SHORT S OUTN}]]
@@ -156,12 +160,28 @@ set row_logic_p [list \
     [list [pmos $short_inv_wp $switch_l bottom] {D shortb G SHORT S VDDA}] \
     [list [pmos $short1_wp $switch_l bottom] {D o1p G shortb S o1n}] \
     [list [pmos $short2_wp $switch_l bottom] {D OUTP G shortb S OUTN}]]
-for {set bit 0} {$bit < 5} {incr bit} {
+
+# park switches, nor gates and the track buffer, in rows under the array.
+# wiring on a bottom-plate net loads the top plate through the off units, so
+# these nets stay on the park row's upper tracks and the column tracks
+set row_park {}
+foreach bit {4 3 2 1 0} {
     set park_w [lindex $cal_park_w $bit]
-    lappend row_logic_n [list [nmos $cal_inv_wn $switch_l top] [list D calb$bit G CAL$bit S VSSA]]
-    lappend row_logic_p [list [pmos $cal_inv_wp $switch_l bottom] [list D calb$bit G CAL$bit S VDDA]]
-    lappend row_logic_p [list [pmos $park_w $switch_l bottom] [list D calp$bit G calb$bit S VCM]]
-    lappend row_logic_p [list [pmos $park_w $switch_l bottom] [list D caln$bit G calb$bit S VCM]]
+    lappend row_park [list [pmos $park_w $switch_l bottom] [list D calp$bit G calb$bit S VCM]]
+    lappend row_park [list [pmos $park_w $switch_l bottom] [list D caln$bit G calb$bit S VCM]]
+}
+set row_nor_p [list \
+    [list [pmos $track_inv_wp $switch_l bottom] {D trkn G TRK S VDDA}] \
+    [list [pmos $track_drive_wp $switch_l bottom] {D trkd G trkn S VDDA}]]
+set row_nor_n [list \
+    [list [nmos $track_inv_wn $switch_l top] {D trkn G TRK S VSSA}] \
+    [list [nmos $track_drive_wn $switch_l top] {D trkd G trkn S VSSA}]]
+foreach bit {4 3 2 1 0} {
+    set nor_wp [lindex $cal_nor_wp $bit]
+    lappend row_nor_p [list [pmos $nor_wp $switch_l bottom] [list D calm$bit G CAL$bit S VDDA]]
+    lappend row_nor_p [list [pmos $nor_wp $switch_l bottom] [list D calb$bit G trkd S calm$bit]]
+    lappend row_nor_n [list [nmos $cal_nor_wn $switch_l top] [list D calb$bit G CAL$bit S VSSA]]
+    lappend row_nor_n [list [nmos $cal_nor_wn $switch_l top] [list D calb$bit G trkd S VSSA]]
 }
 
 # calibration array, 8 by 8 inside a ring of dummies; the p and n columns
@@ -180,18 +200,23 @@ set cal_map {
 set cal_pitch_x 8.0
 set cal_pitch_y 5.5
 
+# the Metal4 bottom-plate tracks of a column run the height of the array side by
+# side, so they are 1 um apart to keep the coupling between bits down. spreading
+# them further cut bits 3 and 4 more than bits 0 to 2 and made the 15 to 16 step
+# of the calibration larger
+set column_track_pitch 1.0
+
 # the routing grid
 set track_pitch 0.8
 set device_gap 1.0
 set trunk_pitch 1.2
-set ports {VDDA VSSA INP INN OUTP OUTN VBN SHORT CAL0 CAL1 CAL2 CAL3 CAL4 VCM}
+set ports {VDDA VSSA INP INN OUTP OUTN VBN SHORT TRK CAL0 CAL1 CAL2 CAL3 CAL4 VCM}
 
-# vertical trunks, nearest the rows first; each signal pair is split by quiet nets
-set trunks {
-    VSSA OUTP VDDA OUTN VBN o1p VCM o1n CAL0 tail2a CAL1 tail2b CAL2 tail1 CAL3 INP CAL4 INN
-    SHORT shortb calp4 calb4 caln4 calp3 calb3 caln3 calp2 calb2 caln2 calp1 calb1 caln1
-    calp0 calb0 caln0
-}
+# vertical trunks, nearest the rows first; the two nets of a signal pair are kept apart
+set trunks {VSSA OUTP VDDA OUTN VBN o1p VCM o1n tail2a SHORT tail2b shortb INP tail1 INN}
+
+# trunks of the calibration rows, left of those rows
+set cal_trunks {TRK CAL4 CAL3 CAL2 CAL1 CAL0 trkn trkd calb4 calb3 calb2 calb1 calb0}
 
 set rows_x0 0.0
 set trunk_x0 [expr {$rows_x0 - 3.0}]
@@ -201,6 +226,19 @@ foreach net $trunks {
     set trunk_x($net) [expr {$trunk_x0 - $index * $trunk_pitch}]
     incr index
 }
+
+# calibration array left of the trunks, with its rows under it
+set last_trunk [expr {$trunk_x0 - ([llength $trunks] - 1) * $trunk_pitch}]
+set array_right [expr {$last_trunk - 4.0}]
+set cal_x0 [expr {$array_right - 10 * $cal_pitch_x}]
+set cal_y0 [expr {$cal_pitch_y}]
+set cal_rows_x0 [expr {$cal_x0 + 4.0 + [llength $cal_trunks] * $trunk_pitch}]
+set index 0
+foreach net $cal_trunks {
+    set trunk_x($net) [expr {$cal_rows_x0 - 3.0 - $index * $trunk_pitch}]
+    incr index
+}
+
 array set trunk_span {}
 array set zone_count {}
 
@@ -218,13 +256,17 @@ cellname create mdac
 load mdac
 
 # one row of devices, with M2 stubs from the pins to M3 tracks above and
-# below it, and via3 onto the M4 trunks left of the rows
-proc draw_row {devices kind gate_side y_floor} {
-    global bbox_of pin_of trunk_x device_gap track_pitch rows_x0 metal1_pins zone_count
+# below it, and via3 onto the M4 trunks beside the rows; a dry run only
+# returns the height
+proc draw_row {devices kind gate_side y_floor {x0 ""} {dry 0}} {
+    global bbox_of pin_of trunk_x device_gap track_pitch rows_x0 metal1_pins zone_count track_at
+    if {$x0 eq ""} {
+        set x0 $rows_x0
+    }
     set sd_side [expr {$gate_side eq "top" ? "bottom" : "top"}]
 
     # x placement and vertical extent with the gate line at 0
-    set x $rows_x0
+    set x $x0
     set placed {}
     set low 1e9
     set high -1e9
@@ -284,7 +326,7 @@ proc draw_row {devices kind gate_side y_floor} {
             set tap_y [expr {$low - 1.2}]
             set low $tap_y
         }
-        lappend pins [list $tap_net [expr {$rows_x0 - 1.0}] [expr {$tap_y + 0.3}] $sd_side 1]
+        lappend pins [list $tap_net [expr {$x0 - 1.0}] [expr {$tap_y + 0.3}] $sd_side 1]
     }
 
     # nets of each zone; a net without a trunk must stay in one zone
@@ -294,6 +336,9 @@ proc draw_row {devices kind gate_side y_floor} {
         lassign $pin net px py side
         if {[lsearch -exact $zone($side) $net] < 0} {
             lappend zone($side) $net
+            if {$dry} {
+                continue
+            }
             incr zone_count($net)
             if {$zone_count($net) > 1 && ![info exists trunk_x($net)]} {
                 error "net $net leaves its zone but has no trunk"
@@ -314,6 +359,10 @@ proc draw_row {devices kind gate_side y_floor} {
             }
             incr index
         }
+    }
+    set row_top [expr {$high + $shift + 1.2 + ([llength $zone(top)] - 1) * $track_pitch + 0.15}]
+    if {$dry} {
+        return [expr {$row_top - $y_floor}]
     }
 
     # devices
@@ -340,7 +389,7 @@ proc draw_row {devices kind gate_side y_floor} {
     # taps
     if {$tap_net ne ""} {
         set y [expr {$tap_y + $shift}]
-        set x1 [expr {$rows_x0 - 1.6}]
+        set x1 [expr {$x0 - 1.6}]
         set x2 [expr {$row_x1 + 0.4}]
         if {$kind eq "nmos"} {
             rect psd $x1 $y $x2 [expr {$y + 0.6}]
@@ -350,7 +399,7 @@ proc draw_row {devices kind gate_side y_floor} {
             rect nsc [expr {$x1 + 0.15}] [expr {$y + 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.45}]
         }
         rect m1 [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.5}]
-        set tap_pin_x [expr {$rows_x0 - 1.0}]
+        set tap_pin_x [expr {$x0 - 1.0}]
         rect v1 [expr {$tap_pin_x - 0.1}] [expr {$y + 0.2}] [expr {$tap_pin_x + 0.1}] [expr {$y + 0.4}]
         rect m2 [expr {$tap_pin_x - 0.1}] [expr {$y + 0.1}] [expr {$tap_pin_x + 0.1}] [expr {$y + 0.5}]
     }
@@ -383,20 +432,21 @@ proc draw_row {devices kind gate_side y_floor} {
         lassign $span($key) a b
         set ty $track_y($key)
         if {[info exists trunk_x($net)]} {
-            set a [expr {$trunk_x($net) - 0.1}]
+            set a [expr {min($a, $trunk_x($net) - 0.1)}]
+            set b [expr {max($b, $trunk_x($net) + 0.1)}]
             rect v3 [expr {$trunk_x($net) - 0.15}] [expr {$ty - 0.15}] [expr {$trunk_x($net) + 0.15}] [expr {$ty + 0.15}]
             trunk_reach $net $ty
         }
         rect m3 [expr {$a - 0.25}] [expr {$ty - 0.15}] [expr {$b + 0.25}] [expr {$ty + 0.15}]
+        set track_at($key) [list $ty $a $b]
     }
 
     # one n-well over the pmos row and its taps
     if {$kind eq "pmos"} {
-        rect nwell [expr {$rows_x0 - 2.0}] [expr {$low + $shift}] [expr {$row_x1 + 0.8}] [expr {$high + $shift + 0.3}]
+        rect nwell [expr {$x0 - 2.0}] [expr {$low + $shift}] [expr {$row_x1 + 0.8}] [expr {$high + $shift + 0.3}]
     }
 
-    set top_track [expr {$high + $shift + 1.2 + ([llength $zone(top)] - 1) * $track_pitch}]
-    return [expr {$top_track + 0.15}]
+    return $row_top
 }
 
 # amplifier rows, bottom to top
@@ -412,12 +462,6 @@ foreach {devices kind side} [list \
         $row_tail2 nmos top] {
     set floor [draw_row $devices $kind $side $floor]
 }
-
-# calibration array left of the trunks
-set last_trunk [expr {$trunk_x0 - ([llength $trunks] - 1) * $trunk_pitch}]
-set array_right [expr {$last_trunk - 4.0}]
-set cal_x0 [expr {$array_right - 10 * $cal_pitch_x}]
-set cal_y0 [expr {$cal_pitch_y}]
 
 proc unit_center {row column} {
     global cal_x0 cal_y0 cal_pitch_x cal_pitch_y
@@ -446,6 +490,25 @@ proc unit_net {row column} {
     return [expr {[string index $code 0] eq "p" ? "calp" : "caln"}][string index $code 1]
 }
 
+# calibration rows, measured first so that the park row ends under the INN stripe
+lassign [unit_center -1 0] unused bottom_y
+set inn_y [expr {$bottom_y - 5.0}]
+set cal_rows [list $row_nor_n nmos top $row_nor_p pmos bottom $row_park pmos bottom]
+set height 0.0
+foreach {devices kind side} $cal_rows {
+    set height [expr {$height + [draw_row $devices $kind $side 0.0 $cal_rows_x0 1]}]
+}
+set floor [expr {$inn_y - 1.5 - $height}]
+foreach {devices kind side} $cal_rows {
+    set floor [draw_row $devices $kind $side $floor $cal_rows_x0]
+}
+
+proc track_x {column net} {
+    global track_of column_track_pitch
+    lassign [unit_center 0 $column] cx
+    return [expr {$cx + 2.4 + [lsearch -exact $track_of($column) $net] * $column_track_pitch}]
+}
+
 # units, with each dummy shorted to its column's top plate through TopVia1
 for {set column -1} {$column <= 8} {incr column} {
     set nets {}
@@ -467,7 +530,7 @@ for {set column -1} {$column <= 8} {incr column} {
             rect v5 [expr {$cx + 2.45}] [expr {$cy - 0.31}] [expr {$cx + 3.07}] [expr {$cy + 0.31}]
             rect m6 [expr {$cx + 1.0}] [expr {$cy - 0.82}] [expr {$cx + 3.45}] [expr {$cy + 0.82}]
         } else {
-            set tx [expr {$cx + 2.4 + [lsearch -exact $nets $net] * 0.6}]
+            set tx [track_x $column $net]
             rect m5 [expr {$cx + 1.5}] [expr {$cy - 0.25}] [expr {$tx + 0.3}] [expr {$cy + 0.25}]
             rect v4 [expr {$tx - 0.15}] [expr {$cy - 0.15}] [expr {$tx + 0.15}] [expr {$cy + 0.15}]
             if {![info exists track_top($column,$net)]} {
@@ -478,37 +541,28 @@ for {set column -1} {$column <= 8} {incr column} {
     }
 }
 
-# bottom-plate buses below the array
+# bottom-plate buses on the upper tracks of the park row
 set bus_nets {calp4 caln4 calp3 caln3 calp2 caln2 calp1 caln1 calp0 caln0}
-lassign [unit_center -1 0] unused bottom_y
-set bus_y0 [expr {$bottom_y - 1.96 - 1.5}]
-set index 0
 foreach net $bus_nets {
-    set bus_y($net) [expr {$bus_y0 - $index * $track_pitch}]
-    set bus_left($net) 1e9
-    incr index
+    lassign $track_at($net,top) bus_y($net) bus_left($net) bus_right($net)
 }
 foreach key [array names track_top] {
     lassign [split $key ,] column net
-    lassign [unit_center 0 $column] cx
-    set tx [expr {$cx + 2.4 + [lsearch -exact $track_of($column) $net] * 0.6}]
+    set tx [track_x $column $net]
     set by $bus_y($net)
     rect m4 [expr {$tx - 0.15}] [expr {$by - 0.25}] [expr {$tx + 0.15}] [expr {$track_top($key) + 0.25}]
     rect v3 [expr {$tx - 0.15}] [expr {$by - 0.15}] [expr {$tx + 0.15}] [expr {$by + 0.15}]
     set bus_left($net) [expr {min($bus_left($net), $tx)}]
+    set bus_right($net) [expr {max($bus_right($net), $tx)}]
 }
 foreach net $bus_nets {
     set by $bus_y($net)
-    set tx $trunk_x($net)
-    rect m3 [expr {$bus_left($net) - 0.25}] [expr {$by - 0.15}] [expr {$tx + 0.25}] [expr {$by + 0.15}]
-    rect v3 [expr {$tx - 0.15}] [expr {$by - 0.15}] [expr {$tx + 0.15}] [expr {$by + 0.15}]
-    trunk_reach $net $by
+    rect m3 [expr {$bus_left($net) - 0.25}] [expr {$by - 0.15}] [expr {$bus_right($net) + 0.25}] [expr {$by + 0.15}]
 }
 
 # top-plate stripes on TopMetal1, INP leaves at the top and INN at the bottom
 lassign [unit_center 8 0] unused top_y
 set inp_y [expr {$top_y + 1.16 + 1.64 + 1.2}]
-set inn_y [expr {$bus_y0 - [llength $bus_nets] * $track_pitch - 1.0}]
 for {set column -1} {$column <= 8} {incr column} {
     lassign [unit_center 0 $column] cx
     if {[column_net $column] eq "INP"} {
@@ -528,7 +582,7 @@ foreach {net y} [list INP $inp_y INN $inn_y] {
 }
 
 # trunks and port labels
-foreach net $trunks {
+foreach net [concat $trunks $cal_trunks] {
     if {![info exists trunk_span($net)]} {
         error "trunk $net reaches nothing"
     }

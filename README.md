@@ -29,7 +29,7 @@ The output code is DOUT = 32 D1 + D2 - 16, clipped to 0..1023. Circuits are hand
 
 ## Results
 
-Every figure below comes from a schematic simulation of this version, run bench by bench with `signoff sim` at each corner on 2026-12-20, unless the bench column says otherwise. The wake and convert figures come from the CI run of commit 43173c6, whose whole-circuit decks and netlists are identical to this version's, byte for byte apart from their paths. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). The locked rows are judged again by `make test`. Rows not met are in `signoff/pending` with their figures.
+Every figure below comes from a schematic simulation of this version, run bench by bench with `signoff sim` at each corner, unless the bench column says otherwise. The benches that include the MDAC (wake, convert, calmode, cal_sweep, mdac_thd, bias, pd, sar2_settle, mdac_sar2_span and offset) ran on 2026-12-21. The comparator, comparator2 and sampling figures come from runs of 2026-12-20, whose cells and decks have not changed since. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). The locked rows are judged again by `make test`. Rows not met are in `signoff/pending` with their figures.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -37,29 +37,29 @@ Every figure below comes from a schematic simulation of this version, run bench 
 | MDAC THD on the extracted layout (dB) | at most -48 | -59.1 | -50.3 | -61.1 | -57.6 | mdac_thd of signoff/mdac.toml |
 | MDAC settling tau (ns) | at most 4 | 2.54 | 3.08 | 2.68 | 2.09 | mdac_thd |
 | MDAC and bias power (uW) | about 400 | 430 | 258 | 411 | 684 | mdac_thd |
-| calibration step (%) | at most 2 | 0.80 | 0.86 | 0.82 | 0.83 | cal_sweep |
-| best calibration code error (%) | at most 1 | 0.12 | 0.01 | 0.08 | 0.26 | cal_sweep |
-| best calibration code | | 13 | 23 | 6 | 4 | cal_sweep |
-| spare calibration codes | at least 2 | 13 | 8 | 6 | 4 | cal_sweep |
-| residue memory after overload (%) | | -0.01 | 0.00 | -0.38 | -0.59 | cal_sweep |
-| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.6 | 20.2 | 23.3 | 19.8 | offset |
+| calibration step (%) | at most 2 | 0.79 | 0.85 | 0.76 | 0.72 | cal_sweep |
+| best calibration code error (%) | at most 1 | 0.13 | 0.05 | 0.31 | 0.13 | cal_sweep |
+| best calibration code | | 13 | 23 | 6 | 3 | cal_sweep |
+| spare calibration codes | at least 2 | 13 | 8 | 6 | 3 | cal_sweep |
+| residue memory after overload (%) | | 0.00 | 0.00 | -0.03 | -0.01 | cal_sweep |
+| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.6 | 20.2 | 23.3 | 19.7 | offset |
 | comparator 1 resolve time, 0.5 mV (ns) | at most 1.2 | 0.50 | 0.82 | 0.73 | 0.37 | comparator |
 | comparator 2 resolve time, 1 mV over 0.60 to 0.85 V (ns) | at most 1.2 | 0.52 | 0.81 | 0.74 | 0.39 | comparator2 |
 | bottom-plate tracking error at 12 ns (mV) | at most 0.3 | 0.005 | 0.019 | 0.014 | 0.003 | sampling |
 | SAR1 DAC settling error at 1.5 ns (mV) | at most 0.3 | 0.049 | 0.118 | 0.142 | 0.026 | sampling |
 | bootstrap gate-source voltage above VDDA (V) | at most 0.1 | 0.021 | 0.026 | 0.026 | 0.021 | sampling |
 | SAR2 top plate when comparator 2 fires, first step (LSB) | at most 0.25 | 0.0006 | 0.0001 | 0.0008 | 0.0011 | sar2_settle |
-| largest code error from 400 ns after PD release (LSB) | at most 4 | 1.52 | 0.43 | 1.26 | 0.52 | wake |
-| SINAD of the same record (dB) | at least 56 | 53.95 | 61.68 | 54.48 | 59.83 | wake |
+| largest code error from 400 ns after PD release (LSB) | at most 4 | 0.53 | 0.43 | 0.57 | 0.60 | wake |
+| SINAD of the same record (dB) | at least 56 | 60.58 | 61.69 | 61.03 | 59.61 | wake |
 | SNDR, 32 coherent samples at 1.875 MHz, -1 dBFS (dB) | at least 56 | 62.95 | | | | convert |
 | SFDR and HD3 of the same record (dB) | | 67.0, -108.9 | | | | convert |
-| active power, all supply, reference and VCM pins (mW) | at most 1.4 | 0.765 | | | | convert |
+| active power, all supply, reference and VCM pins (mW) | at most 1.4 | 0.768 | | | | convert |
 | frames with D1 not equal to the forced code | 0 | 0 | | | | calmode |
-| power-down current, clock running (uA) | at most 5 | | | | 2.19 | pd |
+| power-down current, clock running (uA) | at most 5 | | | | 2.22 | pd |
 
-The CI run also gave the bias start-up (at most 69.0 ns at ss_hot against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision). SINAD misses at tt and ss_hot. The error sits in the SAR1 top-plate residue of the samples next to the input's peaks and follows the floating bottom plates of the off calibration units, which are not mended yet (design notes). The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
+The CI run also gave the bias start-up (at most 69.0 ns at ss_hot against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision). SINAD is met at every corner since the off calibration units are parked to VCM while the top plates track (design notes). The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
 
-The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl` and judged in `signoff/mdac.toml` on its extraction (DRC clean; LVS waits until the schematic drops its wire estimates), while `signoff/thalix.toml` still simulates its schematic, because the wiring of the calibration bottom plates upsets the binary weights of the array on the extraction.
+The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl` and judged in `signoff/mdac.toml` on its extraction (DRC clean; LVS matches once the schematic drops its wire estimates), while `signoff/thalix.toml` still simulates its schematic, because on the extraction the calibration bits step unevenly and the residue gain sits too low for the search to find spare codes at tt and ff_hot.
 
 ## Tools
 
