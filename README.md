@@ -75,7 +75,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make layout`, `make layout-plot` | draws the MDAC into `build/layout/mdac.gds`, and renders `doc/mdac_layout.png` from it |
 | `make pilot CORNER=tt` | prints the CPU seconds of one whole-circuit conversion |
 
-`.ci/run` installs what is missing and calls `make test`, which is held to 100 minutes on this machine's eight cores. On commit 258da07 it took 94.4 minutes (5664 s), against 99.8 minutes on commit 43173c6. The wake and convert records are its critical path, and each takes 75 to 84 minutes. They start behind the calibration sweep and the offset samples, which take about 10 minutes a corner and 20 seconds a sample, so the records now start 10 minutes into the run instead of 15.
+`.ci/run` installs what is missing and calls `make test`, which is held to 100 minutes on this machine's eight cores. On commit 1c0bcbe it took 103.7 minutes (6219 s), over that bound, against 94.4 minutes on commit 258da07. The wake and convert records are its critical path. They took 76 to 87 minutes each against 70 to 81 minutes before, with the same number of time points, and started 15 minutes into the run instead of 10, behind the calibration sweep and the offset samples, which now hold a 0.2 ns step. Bringing the run back under 100 minutes is open.
 
 ## Layout of the repository
 
