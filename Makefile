@@ -28,13 +28,21 @@ layout-plot: layout
 unit:
 	$(TCLSH) tests/run.tcl
 
+# cores of each configuration when both run side by side in `make signoff`:
+# thalix holds the whole-circuit records, and its convert bench counts as one
+# job but runs two ngspice processes
+JOBS_thalix ?= 7
+JOBS_mdac ?= 1
+jobs = $(or $(JOBS_$(basename $(notdir $(1)))),1)
+
 # every configuration, whole and side by side; the pending list is printed
 # after the verdicts
 signoff:
-	@mkdir -p build; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
-	done; wait; status=0; \
+	@mkdir -p build; \
+	$(foreach config,$(CONFIGS),( $(SIGNOFF) run $(config) -j $(call jobs,$(config)) \
+		> build/$(basename $(notdir $(config))).log 2>&1; \
+		echo $$? > build/$(basename $(notdir $(config))).status ) & ) \
+	wait; status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		tail -n 60 build/$$name.log; \
@@ -53,10 +61,13 @@ pilot:
 
 # decision audit of both comparators on the whole-circuit records (wake at
 # every corner, convert at tt), judged by the audit rows; a row that is
-# missing or not met fails
+# missing or not met fails. the second wake stimulus runs at every corner too,
+# and its figures are recorded but not judged
+AUDIT_JOBS ?= 7
 audit:
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/thalix.toml wake convert -j 5 --out build/audit > build/audit.txt 2>&1; \
+	$(SIGNOFF) sim signoff/extra/audit.toml wake convert wake_alt -j $(AUDIT_JOBS) --out build/audit > build/audit.txt 2>&1; \
+	{ echo "second wake stimulus:"; grep '^wake_alt ' build/audit.txt || echo "no wake_alt runs"; } >> build/audit.txt; \
 	cat build/audit.txt; \
 	test "$$(grep -c '^row audit_[a-z0-9]*, met' build/audit.txt)" -eq 4
 

@@ -10,7 +10,9 @@ VPD pd_src 0 pwl(0 0 500n {vdd} 1u {vdd} 1.0001u 0)
 RPDA pd_src pda 1k
 RPDB 0 pdb 1k
 
-* mdac levels: inputs at the common mode, shorts closed, calibration code 16
+* mdac levels: inputs at the common mode, shorts closed, calibration code 16.
+* the off units stay parked, because their floating bottom plates forward-bias
+* the park switches' wells while vdda ramps up and made the run fifteen times slower
 VCM cm_src 0 dc 0.8
 RCMA cm_src cma 100
 RCMB cm_src cmb 100
@@ -27,14 +29,14 @@ RREFN refn_src vrefn 10
 
 * copy a
 XBIASA vdda 0 pda vbna bias
-XMDACA vdda_mdac 0 cma cma outpa outna vbna cal4a lowa lowa lowa lowa lowa cal4a cma mdac
+XMDACA vdda_mdac 0 cma cma outpa outna vbna cal4a cal4a lowa lowa lowa lowa cal4a cma mdac
 XSAR2A vdda 0 vrefp vrefn outpa outna toppa topna lowa lowa lowa lowa cal4a lowa cal4a lowa sar2_dac
 CCMPPA toppa 0 15f $ comparator 2 input estimate
 CCMPNA topna 0 15f $ comparator 2 input estimate
 
 * copy b
 XBIASB vddb 0 pdb vbnb bias
-XMDACB vddb_mdac 0 cmb cmb outpb outnb vbnb cal4b lowb lowb lowb lowb lowb cal4b cmb mdac
+XMDACB vddb_mdac 0 cmb cmb outpb outnb vbnb cal4b cal4b lowb lowb lowb lowb cal4b cmb mdac
 XSAR2B vddb 0 vrefp vrefn outpb outnb toppb topnb lowb lowb lowb lowb cal4b lowb cal4b lowb sar2_dac
 CCMPPB toppb 0 15f $ comparator 2 input estimate
 CCMPNB topnb 0 15f $ comparator 2 input estimate

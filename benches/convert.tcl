@@ -5,23 +5,44 @@ source [file join [pwd] benches whole.tcl]
 
     set cal [::whole::trim $root $header $netlist]
 
-    # awake from the start, so the counter finds its cycle by itself; then
-    # 32 coherent samples, 3 cycles at 20 MS/s, -1 dBFS
+    # awake from the start, so the counter finds its cycle by itself. 16
+    # conversions at 20 MS/s are 1.5 cycles of 1.875 MHz, so a second record
+    # with the sine 180 degrees ahead holds samples 16 to 31 of a coherent
+    # 32-sample record of 3 cycles. the two run side by side, each in its own
+    # folder
     set frame [expr {16 * $::whole::period}]
     set first 100e-9
-    set stop [expr {$first + 33 * $frame}]
-    set options [dict create stop $stop amplitude [expr {0.6 * pow(10, -1 / 20.0)}] \
-        frequency 1.875e6 phase_deg 17 pd_release never cal $cal power_from $first]
-    set log [::whole::run $root $header $netlist $options]
-    if {![regexp -line {^power_mw = (\S+)$} $log line power]} {
-        error "whole.log has no power figure"
+    set count 16
+    set stop [expr {$first + $count * $frame + 5e-9}]
+    set runs {}
+    foreach folder {first second} phase {17 197} {
+        set options [dict create stop $stop amplitude [expr {0.6 * pow(10, -1 / 20.0)}] \
+            frequency 1.875e6 phase_deg $phase pd_release never cal $cal \
+            power_from $first power_to [expr {$first + $count * $frame}]]
+        lappend runs [::whole::start $root $header $netlist $options $folder]
+    }
+    set logs [::whole::finish $runs]
+
+    set powers {}
+    foreach log $logs folder {first second} {
+        if {![regexp -line {^power_mw = (\S+)$} $log line power] || ![string is double -strict $power]} {
+            error "$folder/whole.log has no power figure"
+        }
+        lappend powers $power
     }
 
+    # the strobe times of the two records must agree sample by sample
     set from_ns [expr {$first * 1e9}]
-    set figures [exec tclsh [file join $root tcl figures.tcl] convert codes.txt \
-        --vddd $vddd --from-ns $from_ns --count 32 --cycles 3]
+    set figures [exec tclsh [file join $root tcl figures.tcl] convert first/codes.txt second/codes.txt \
+        --vddd $vddd --from-ns $from_ns --count $count --cycles 3 --max-skew-ps 10]
+
+    set audit [::whole::audit_counts $vdd $vddd first]
+    dict for {name value} [::whole::audit_counts $vdd $vddd second] {
+        dict incr audit $name $value
+    }
+
     puts $figures
-    puts [::whole::audit $vdd $vddd]
-    puts "power_mw = [format %.4f $power]"
+    puts [::whole::audit_lines $audit]
+    puts "power_mw = [format %.4f [expr {([lindex $powers 0] + [lindex $powers 1]) / 2.0}]]"
     puts "cal_code = $cal"
 }

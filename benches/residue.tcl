@@ -10,7 +10,7 @@ proc ::residue::levels {frames} {
     variable period
     set frame [expr {16 * $period}]
     set lines [dict create]
-    foreach name {trkt trkb en c1 c2 c3 c4 c5 dp short trk2 sht2} {
+    foreach name {trkt trkb park en c1 c2 c3 c4 c5 dp short trk2 sht2} {
         dict set lines $name {}
     }
     set index 0
@@ -25,6 +25,7 @@ proc ::residue::levels {frames} {
         foreach {name at value} [list \
             trkt $start $track trkt $sample 0 \
             trkb [expr {$start + 0.3e-9}] $track trkb [expr {$sample + 0.3e-9}] 0 \
+            park $start $track park [expr {$start + 3 * $period}] 0 \
             en $start [expr {!$track}] en [expr {$sample + 0.45e-9}] 1 \
             short $start 1 short [expr {$start + 9 * $period}] 0 \
             dp $start 0 dp [expr {$start + 9 * $period}] 1 \
@@ -81,9 +82,9 @@ proc ::residue::deck {root header netlist frames cal} {
     }
     append deck "\nxsar1 vdda 0 vinp vinn vref1p vref1n vcm top1p top1n trkb pd c1 c2 c3 c4 c5 dp en trkt lo cmp1p cmp1n sar1\n"
     append deck "xbias vdda 0 pd vbn bias\n"
-    append deck "xmdac vdda 0 top1p top1n resp resn vbn short trkt cal0 cal1 cal2 cal3 cal4 vcm mdac\n"
+    append deck "xmdac vdda 0 top1p top1n resp resn vbn short park cal0 cal1 cal2 cal3 cal4 vcm mdac\n"
     append deck "xsar2 vdda 0 vref2p vref2n resp resn top2p top2n lo lo lo lo hi lo trk2 sht2 lo cmp2p cmp2n sar2\n"
-    append deck "cwresp resp 0 10f\ncwresn resn 0 10f\n\n"
+    append deck "cwtop1p top1p 0 10f\ncwtop1n top1n 0 10f\ncwresp resp 0 10f\ncwresn resn 0 10f\n\n"
     # a 0.5 ns step limit gave the 0.1 ns gain within 0.002% at about 60% of the cost
     append deck ".control\nset num_threads=1\noption method=gear reltol=1e-4\ntran 0.1n [format %.4g $stop] 0 0.5n\nlet residue = v(top2p)-v(top2n)\n"
     set index 0

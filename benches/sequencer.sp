@@ -18,7 +18,7 @@ vhi hi 0 {vddd}
 xseq vddd 0 clk pd lo lo lo lo lo lo lo lo hi lo lo lo cmp1n cmp2n ck1 ck2
 + c1_1 c1_2 c1_3 c1_4 c1_5 dp1 en1 trkt trkb short cal0 cal1 cal2 cal3 cal4
 + c2_1 c2_2 c2_3 c2_4 c2_5 dp2 trk2 sht2 d1_0 d1_1 d1_2 d1_3 d1_4
-+ d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 stb sequencer
++ d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 stb park sequencer
 
 * loads: dac driver inputs and comparator clocks, estimates
 cl1 c1_1 0 10f
@@ -42,6 +42,7 @@ cl18 sht2 0 10f
 cl19 ck1 0 30f
 cl20 ck2 0 30f
 cl21 stb 0 10f
+cl22 park 0 20f
 
 .control
 set num_threads=1
@@ -52,6 +53,6 @@ let first_ns = first_decision*1e9
 echo "sample_to_decision_ns = $&first_ns"
 set wr_singlescale
 set wr_vecnames
-wrdata lines.txt v(trkt) v(trkb) v(en1) v(ck1) v(ck2) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(dp1) v(short) v(c2_1) v(c2_2) v(c2_3) v(c2_4) v(c2_5) v(dp2) v(trk2) v(sht2) v(stb)
+wrdata lines.txt v(trkt) v(trkb) v(en1) v(ck1) v(ck2) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(dp1) v(short) v(c2_1) v(c2_2) v(c2_3) v(c2_4) v(c2_5) v(dp2) v(trk2) v(sht2) v(stb) v(park)
 .endc
 .end

@@ -28,8 +28,8 @@ proc ::whole::require {name} {
 # a command bench starts in the project root and works in its run folder
 proc ::whole::setup {} {
     set root [pwd]
-    set header [require SIGNOFF_HEADER]
-    set netlist [require SIGNOFF_NETLIST]
+    set header [file normalize [require SIGNOFF_HEADER]]
+    set netlist [file normalize [require SIGNOFF_NETLIST]]
     set vddd [require SIGNOFF_VDDD]
     set vdd [require SIGNOFF_VDD]
     cd [require SIGNOFF_DIR]
@@ -70,8 +70,9 @@ proc ::whole::steps {times values} {
 }
 
 # options: stop, amplitude (differential peak, 0.6 V at full scale), frequency, phase_deg,
-# pd_release (s, {} to stay in power-down, never to stay awake), cal, and optional per-frame
-# lists force, fcode, hold changed just after each strobe
+# pd_release (s, {} to stay in power-down, never to stay awake), cal, optional per-frame
+# lists force, fcode, hold changed just after each strobe, and power_from with an
+# optional power_to (s, stop by default)
 proc ::whole::deck {root header netlist options} {
     variable period
     variable first_frame
@@ -174,31 +175,88 @@ proc ::whole::deck {root header netlist options} {
             lappend terms "v($node)*i($name)"
         }
         append deck "let power = -([join $terms +])\n"
-        append deck "meas tran power_avg avg power from=$from to=[format %.5g $stop]\n"
+        set to $stop
+        if {[dict exists $options power_to]} {
+            set to [dict get $options power_to]
+        }
+        append deck "meas tran power_avg avg power from=$from to=[format %.5g $to]\n"
         append deck "let power_mw = power_avg*1e3\necho \"power_mw = \$&power_mw\"\n"
     }
     append deck ".endc\n.end\n"
     return $deck
 }
 
-proc ::whole::run {root header netlist options} {
-    set deck [file join [pwd] whole.sp]
-    set channel [open $deck w]
+# writes the deck into its own folder and starts ngspice there
+proc ::whole::start {root header netlist options folder} {
+    file mkdir $folder
+    set channel [open [file join $folder whole.sp] w]
     puts -nonewline $channel [deck $root $header $netlist $options]
     close $channel
-    if {[catch {exec ngspice -b $deck > whole.log 2>@1} message]} {
-        error "ngspice failed on whole.sp: [lindex [split $message \n] 0]"
+
+    set here [pwd]
+    cd $folder
+    try {
+        set pipe [open |[list ngspice -b whole.sp 2>@1] r]
+    } finally {
+        cd $here
     }
-    set channel [open whole.log r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^Error.*$} $log line]} {
-        error "whole.log: $line"
+    fconfigure $pipe -blocking 0
+    return [list $pipe [open [file join $folder whole.log] w] $folder]
+}
+
+proc ::whole::copy {pipe log} {
+    variable running
+    puts -nonewline $log [read $pipe]
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set running($pipe) 0
     }
-    if {![file exists codes.txt]} {
-        error "the whole-circuit run wrote no codes.txt"
+}
+
+# every run is read to its end and closed before the first failure is raised,
+# so that no ngspice is left running. the logs come back in the order of the runs
+proc ::whole::finish {runs} {
+    variable running
+    foreach run $runs {
+        lassign $run pipe log
+        set running($pipe) 1
+        fileevent $pipe readable [list ::whole::copy $pipe $log]
     }
-    return $log
+    foreach run $runs {
+        set pipe [lindex $run 0]
+        while {$running($pipe)} {
+            vwait ::whole::running($pipe)
+        }
+    }
+
+    set logs {}
+    set failures {}
+    foreach run $runs {
+        lassign $run pipe log folder
+        close $log
+        unset running($pipe)
+        fconfigure $pipe -blocking 1
+        set status [catch {close $pipe} message]
+        set channel [open [file join $folder whole.log] r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^Error.*$} $text line]} {
+            lappend failures "[file join $folder whole.log]: $line"
+        } elseif {$status} {
+            lappend failures "ngspice failed on [file join $folder whole.sp]: [lindex [split $message \n] 0]"
+        } elseif {![file exists [file join $folder codes.txt]]} {
+            lappend failures "the whole-circuit run in $folder wrote no codes.txt"
+        }
+        lappend logs $text
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures "; "]
+    }
+    return $logs
+}
+
+proc ::whole::run {root header netlist options {folder .}} {
+    return [lindex [finish [list [start $root $header $netlist $options $folder]]] 0]
 }
 
 # calibration code for this corner from a trim search on the residue path
@@ -211,22 +269,35 @@ proc ::whole::trim {root header netlist} {
 # 10 ps before the clock edge, beyond the comparator's resolution. the
 # decisions before the first strobe are not judged, because they convert no
 # sample and comparator 2 then sees its top plates near ground after power-down
-proc ::whole::audit {vdd vddd} {
+proc ::whole::audit_counts {vdd vddd {folder .}} {
     variable audited
-    set first [lindex [::measure::strobe_times [::measure::read_wrdata codes.txt] $vddd] 0]
-    set data [::measure::read_wrdata audit.txt]
-    set figures {}
+    set first [lindex [::measure::strobe_times [::measure::read_wrdata [file join $folder codes.txt]] $vddd] 0]
+    set data [::measure::read_wrdata [file join $folder audit.txt]]
+    set counts [dict create]
     foreach {name columns resolution} $audited {
         set result [::measure::decision_audit $data $columns [list $vddd $vdd] 10e-12 $resolution $first]
         set wrong [dict get $result wrong]
+        set label [expr {$folder eq "." ? $name : "$folder $name"}]
         foreach entry $wrong {
             lassign $entry edge input kind
-            puts stderr "$name: $kind decision at [format %.3f [expr {$edge * 1e9}]] ns,\
+            puts stderr "$label: $kind decision at [format %.3f [expr {$edge * 1e9}]] ns,\
                 input [format %.2f [expr {$input * 1e3}]] mV"
         }
-        lappend figures "${name}_decisions = [dict get $result decisions]"
-        lappend figures "${name}_before_first_strobe = [dict get $result skipped]"
-        lappend figures "${name}_wrong = [llength $wrong]"
+        dict set counts ${name}_decisions [dict get $result decisions]
+        dict set counts ${name}_before_first_strobe [dict get $result skipped]
+        dict set counts ${name}_wrong [llength $wrong]
     }
-    return [join $figures \n]
+    return $counts
+}
+
+proc ::whole::audit_lines {counts} {
+    set lines {}
+    dict for {name count} $counts {
+        lappend lines "$name = $count"
+    }
+    return [join $lines \n]
+}
+
+proc ::whole::audit {vdd vddd {folder .}} {
+    return [audit_lines [audit_counts $vdd $vddd $folder]]
 }

@@ -106,13 +106,25 @@ Resistors not recognised by LVS
    Magic and the kit's rppd generator draw the resistor body only as PolyRes, with GatPoly on the heads alone, and Magic writes no EXTBlock. A first EXTBlock grown from GatPoly covered only the heads, and LVS found no rppd at all. The drawing script now adds EXTBlock over heads and body, grown by 0.18 um. With bar 1 the KLayout deck reported 26 CntB.h1 errors, so the resistors are drawn with bar 0.
 
 Top-plate wiring larger than its estimate
-   The extraction puts about 71 fF on INP and 76 fF on INN (33 fF of it to VSSA and 16.5 fF between the two), against the 5 fF estimates of the schematic, and 42 fF on each output. Estimated from these capacitances, not yet simulated in the whole circuit, it lowers k by about 4.5%, which would move the best calibration codes down by about seven and leave ff_hot (best code 4 on the schematic) without spare codes. The extraction therefore stays in the MDAC's own configuration until the residue gain is re-centred, and the schematic keeps its wire estimates, which LVS refuses as ideal elements.
+   The extraction puts about 71 fF on INP and 76 fF on INN (33 fF of it to VSSA and 16.5 fF between the two), against the 5 fF estimates of the schematic, and 42 fF on each output. Estimated from these capacitances, not yet simulated in the whole circuit, it lowers k by about 4.5%, which would move the best calibration codes down by about seven and leave ff_hot (best code 4 on the schematic) without spare codes. The extraction therefore stays in the MDAC's own configuration until the residue gain is re-centred, and the schematic keeps its wire estimates, which LVS refuses as ideal elements. The array now sits beside the stage-1 pair, which brings the top plates to about 25 fF of wiring a side, and the thalix assembly carries a 10 fF estimate on each SAR1-to-MDAC route (see the unit-cell note).
 
 Calibration weights lost on the extraction
    With the extracted MDAC in the thalix configuration, cal_sweep gave steps of 2.25 to 2.60% against the 2% row at every corner, and at tt, ss_hot and ff_hot the best code was 0 with 4.0, 8.4 and 11.1% of gain error (signoff sim of cal_sweep on the extraction, 2026-12-20). The top-plate wiring alone only shifts the gain (G(0) of 4.384 on the schematic, 4.207 on the extraction with the bottom-plate wiring removed, tt). The extraction puts 40 to 100 fF on each calibration bottom-plate net (calp3 103 fF, calp4 92 fF, calp0 41 fF), mostly coupling between neighbouring nets on the Metal3 buses under the array, the Metal4 column tracks and about 100 um of trunks to the park switches in the amplifier's PMOS row. An off unit's bottom plate floats, so through this wiring it still loads the top plate. The low bits then step too little and the 15 to 16 transition too much (0.11% and 2.44% at tt), and the range G(0)/G(31) shrinks to 1.12 to 1.13, under the 1.16 spread of the gain over the corners. Gain runs on the extraction with the bottom-plate wiring removed gave a 15 to 16 step of 0.6% and a range of 1.22 at tt, ss_cold and ff_hot. The park switches must move beside the array so that the bottom-plate nets stay short, before the residue gain is re-centred (a 13% longer stage-2 load gave +10.2% gain at -50.81 dB THD at ss_cold on the extraction). Until then signoff/thalix.toml simulates the schematic, the schematic keeps its wire estimates and LVS stays open (with the six estimates removed the layout matches, 102 devices and 14 ports, and the planted open calibration unit is caught by lvs in a copy).
 
 Calibration steps uneven with the switches beside the array
-   The park switches, their NOR gates and the track buffer now sit in rows under the array, and the array's Metal4 column tracks drop straight onto the bottom-plate buses of the park row. The calibration bottom-plate nets fell from 37 to 104 fF to 11 to 56 fF (signoff extract, 2026-12-21), and LVS matches (116 devices, 15 ports) once the six wire estimates are removed from a copy of the schematic. On that extraction cal_sweep gave steps of 1.72, 1.80 and 1.62% at tt, ss_cold and ff_hot, under the 2% row, but the best code was 0 at tt and ff_hot (0.15% and 7.2% gain error) with no spare code, against 13 with 13 spare at ss_cold (signoff sim of cal_sweep with the layout key in a copy of the configuration). The large steps are 15 to 16 and 7 to 8 (1.72% and 1.51% at tt), while every other step is under 0.7%. Each bottom-plate net carries a fixed 9 to 10 fF of park device, stubs, bus and column track, which is 11.4 fF for the single unit of bit 0 but about 3.5 fF a unit for bit 4. A bit adds its capacitance in series with that wiring to the top plate while it is off, so the small bits step too little. Spreading the column tracks to 1.5 um lowered calp3 and calp4 further and made the 15 to 16 step larger (1.91% at tt). The wiring a unit must be made equal across the bits, or the unit counts trimmed to the extracted weights, and then the residue gain re-centred (G(0) is 4.006 at tt on this extraction). Until then signoff/thalix.toml simulates the schematic.
+   The park switches, their NOR gates and the track buffer now sit in rows under the array, and the array's Metal4 column tracks drop straight onto the bottom-plate buses of the park row. The calibration bottom-plate nets fell from 37 to 104 fF to 11 to 56 fF (signoff extract, 2026-12-21), and LVS matches (116 devices, 15 ports) once the six wire estimates are removed from a copy of the schematic. On that extraction cal_sweep gave steps of 1.72, 1.80 and 1.62% at tt, ss_cold and ff_hot, under the 2% row, but the best code was 0 at tt and ff_hot (0.15% and 7.2% gain error) with no spare code, against 13 with 13 spare at ss_cold (signoff sim of cal_sweep with the layout key in a copy of the configuration). The large steps are 15 to 16 and 7 to 8 (1.72% and 1.51% at tt), while every other step is under 0.7%. Each bottom-plate net carries a fixed 9 to 10 fF of park device, stubs, bus and column track, which is 11.4 fF for the single unit of bit 0 but about 3.5 fF a unit for bit 4. A bit adds its capacitance in series with that wiring to the top plate while it is off, so the small bits step too little. Spreading the column tracks to 1.5 um lowered calp3 and calp4 further and made the 15 to 16 step larger (1.91% at tt). The wiring a unit must be made equal across the bits, or the unit counts trimmed to the extracted weights, and then the residue gain re-centred (G(0) is 4.006 at tt on this extraction). Until then signoff/thalix.toml simulates the schematic. The array was then rebuilt of unit cells (next note).
+
+Calibration array rebuilt of unit cells
+   Every calibration unit is now a cell of its own: a 3.1 um by 3.1 um MIM (14.9 fF) with a 0.5 um park PMOS under it, whose drain rises straight to a short Metal5 tab on the bottom plate. The units of a bit share only their gate line, so a bit's parasitic scales with its unit count. One unit cell extracted alone has 1.21 fF on its bottom-plate net besides its own top plate (0.86 fF of it to the substrate), and in the array 1.4 to 1.9 fF a unit for every bit (signoff extract, 2026-12-21), against a fixed 9 to 10 fF a bit before. The array is an 8 by 8 common centroid in a ring of dummies, placed beside the stage-1 pair, with INP and INN on one short Metal3 pair. The top plates carry 38.0 fF (INP) and 39.1 fF (INN) in the extraction, of which about 13 fF is to their own units' bottom plates and about 25 fF is wiring, against 71 and 76 fF with the column floorplan, and the MDAC area fell from about 35 000 to 25 358 um2. The dummy ring is tied to VCM in its own channel, except the spares and the four ring cells that the INN stripes cross, because tying every dummy to a top plate cost about 14 fF a side. On the extraction (with the re-centred amplifier of the next note) cal_sweep gives steps of 1.07, 1.15, 1.06 and 0.96% at tt, ss_cold, ss_hot and ff_hot, best codes 17, 25, 14 and 7 within 0.07, 0.03, 0.23 and 0.15% of 4, and 14, 6, 14 and 7 spare codes, with a range G(0)/G(31) of 1.28 at tt (signoff sim of cal_sweep on the extraction, 2026-12-21). The steps now fall smoothly from about 1.0% at code 0 to 0.6% at code 31, because k rises as units are switched off.
+
+Residue gain re-centred for the unit array
+   The larger units lower the top-plate attenuation k at mid code from about 0.84 to about 0.78, and with the unit array and the present amplifier the extraction gave G(16) = 3.668 at tt with the best code 5 (cal_sweep on the extraction, 2026-12-21), while ss_hot and ff_hot could not reach 4 at all in a schematic with estimated unit parasitics. Stage 1 now has seven tail units (140 uA) and 9.5 um pairs at the same length, with 45.4 um loads (5.9 kohm), and stage 2 has six tail units a side with 34 um pairs and 27.5 um loads (3.6 kohm) at the same degeneration. The gain rose by about 12% (A = 5.59 at tt in mdac_thd). Longer loads alone pushed the stage-2 output common mode to 0.650 V at ss_hot, wider stage-2 pairs and less degeneration lowered THD at ss_cold, and a stage-1 drop near 0.6 V at ff_hot compressed the pair (stage-1 THD of -50 dB there), so stage 1 grew in width with its current. On the extraction mdac_thd gives -49.99 dB at ss_cold and -54.03 dB at ff_hot with tau of 2.96 and 2.03 ns, and the MDAC and bias draw 300 and 789 uW at those corners (mdac_thd of the thalix configuration on the extraction, 2026-12-21). At tt the MDAC and bias draw about 500 uW, 69 uW more than before.
+
+Park line against the release of the top plates
+   The park gates turned off 0.21 ns after TRKT fell and 0.16 ns before EN1 moved the bottom plates at tt, and the per-unit switches load each gate line more. A unit still parked when the bottom plates leave the input would act as an on unit for that jump. The sequencer now drives a PARK line, the NOR of q2, q7, the held HOLD and PD, which covers phases 0 to 2 of a tracking frame and so ends a whole phase before TRKT. The park_order bench drives the extracted MDAC from the sequencer with every calibration bit off and measures the time from the last park gate reaching 90% of VDDA to the fall of TRKT: 2.26 ns at ss_cold and 2.66 ns at ff_hot (signoff sim, extraction, 2026-12-21), with EN1 rising 1.60 and 0.85 ns after TRKT. Row park_lead holds it at 1 ns or more at every corner.
+
+Bias bench slowed by floating bottom plates
+   With the unit array, the bias bench (supply ramp with VCM present, then PD release) took 28 minutes at tt instead of about 2. The off units of bits 0 to 3 float in that bench, and while VDDA ramps up from zero their bottom plates forward-bias the wells of their park switches, 60 such nodes in the bench's two copies. The bench now drives the park line high, so the off units sit on VCM, and it runs in about 2 minutes with the same start-up (43.96 against 43.84 ns at tt); the bias row gives 71.9 ns at ss_hot (signoff sim, extraction, 2026-12-21).
 
 Crossed corners
 ---------------

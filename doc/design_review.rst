@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each case, its severity, the fix taken into the plan and the test or run that covers it. A second reading of the plan added cases 13 to 15, and a review of the first whole circuit, by reading its netlists and by whole-circuit runs that saved the comparator nodes and the top plates, added cases 16 to 20.
+The architecture was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each case, its severity, the fix taken into the plan and the test or run that covers it. A second reading of the plan added cases 13 to 15, a review of the first whole circuit, by reading its netlists and by whole-circuit runs that saved the comparator nodes and the top plates, added cases 16 to 20, and a review of the corners work (gear and the decision audit, SAR2 settling, the park gates, the drawn MDAC and the crossed corners) added cases 21 to 29.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,48 @@ The architecture was reviewed before design work by reviewers who had only the r
      - blocks
      - The SAR2 pull-downs are 0.4 um long and sized with the bit weight, so the first SAR2 step settles to 0.0004 LSB at ss_cold.
      - Row sar2_settle at every corner (first SAR2 step through the sequencer's own logic path, read when the comparator clock rises); convert_all and wake.
+   * - 21
+     - CI took 103.7 minutes on 8 cores, near the 120 minutes that a landing allows, before the model, logic and flow benches exist. One whole-circuit record is the critical path (35 conversions for convert and 33.4 for wake at 100 to 125 s of one core each, behind a trim search), the records started 10.7 minutes in behind the offset samples, and both configurations took every core.
+     - blocks
+     - Wake records of 16 samples from 400 ns, fitted at the bench's known frequency with three parameters and a residual over N - 3 degrees of freedom. The convert record runs as two records of 16 coherent samples side by side after one trim search, the second with the sine advanced by 180 degrees, and the bench fails unless their strobe times agree within 10 ps. The whole-circuit rows stand first, so their benches start first, and the two configurations share the cores.
+     - The CI time in the README, each bench's minutes of that run in the design notes, and the comparison of the split and the whole convert record in the design notes.
+   * - 22
+     - On the extraction the calibration steps were uneven and the range too short (best code 0 with no spare code at tt and ff_hot), because every bit's bottom-plate net carried a fixed 9 to 10 fF of switch, bus and track whatever its unit count.
+     - blocks
+     - Every calibration unit is a cell with its own park switch and the same bottom-plate wiring, so the parasitic scales with the unit count and the weights stay binary.
+     - cal_step, cal_best and cal_spare at every corner on the extraction.
+   * - 23
+     - A per-unit parasitic of 2 to 3 fF cuts each unit's step and leaves the off units loading the top plate, so 11.5 fF units give a range G(0)/G(31) of about 1.19, against the corner spread plus two spare codes a side.
+     - risk
+     - One unit cell was extracted first, the unit is 14.9 fF for a range of at least 1.25 after its parasitic, and the residue gain was re-centred for the lower attenuation.
+     - cal_spare at every corner on the extraction.
+   * - 24
+     - The park gates turned off 0.21 ns after TRKT fell and 0.16 ns before EN1 moved the bottom plates, which was never measured at ss_cold or on the extraction. A unit still parked when the bottom plates leave the input acts as an on unit for that jump.
+     - risk
+     - The sequencer's PARK line covers phases 0 to 2 of a tracking frame, so the park ends a whole phase before TRKT releases the top plates.
+     - Row park_lead at every corner on the extraction (last park gate off to the fall of TRKT), recorded in the design notes; wake and convert_all.
+   * - 25
+     - The planted circuit fault patched only the MDAC schematic, so once the extraction is simulated the fault's copy keeps the old drawing and mdac_thd does not move.
+     - blocks
+     - The degeneration short is planted in the schematic and in the drawing script, and the drawing is the fault's build step.
+     - signoff run of the thalix configuration with only the faults check.
+   * - 26
+     - The top-plate route from SAR1 to the MDAC had no wire estimate in the assembly, and the column floorplan put 71 and 76 fF of wiring on the MDAC inputs, which lowers k by about 4.5%.
+     - risk
+     - The array sits beside the stage-1 pair with INP and INN routed side by side and short, and the thalix assembly carries a wire estimate on each SAR1 top plate.
+     - The extracted top-plate capacitance and the MDAC area from signoff, in the design notes.
+   * - 27
+     - The search averages eight conversions of one held sample, which averages noise but not quantization, so the stated search resolution holds only with enough noise at SAR2. A noiseless model with zero offsets shows the search as exact.
+     - risk
+     - The model sweeps the offset across one SAR2 LSB with its .noise estimate and prints the search's gain error, and the datasheet states what it shows.
+     - Not built yet: on the pending list with the model.
+   * - 28
+     - thalix_cal at transistor level inside the whole-circuit records would cost about as much as the sequencer again.
+     - risk
+     - In the whole-circuit records the outputs of thalix_cal toward the analog are constant once calibrated, so the benches' sources stand in for them and the benches form DOUT. Its gate netlist is to run in the pd bench and in a short gate-level power run.
+     - Not built yet: on the pending list with thalix_cal.
+   * - 29
+     - In a wake record at ss_cold with another input frequency and phase, comparator 1 decided one of 163 decisions against a +2.14 mV input, because the StrongARM kicks the top plates at its clock edge after two large decisions of the same sign.
+     - risk
+     - The top plates are to be isolated from the kickback (a preamplifier, which the offset needs anyway, or neutralisation capacitors) with the next offset attempt. Until then the audit is also run on a second wake stimulus at every corner outside CI.
+     - make audit with its second wake stimulus, recorded in the design notes; the offset work.

@@ -1,37 +1,37 @@
 # device sizes in um, as in the mdac schematic
-set pair1_w 7
+set pair1_w 9.5
 set pair1_l 1.5
 set pair1_fingers 2
 set load1_w 2
-set load1_l 47
+set load1_l 45.4
 set tail1_w 6
 set tail1_l 1
 set tail1s_l 0.2
-set tail1_count 6
-set pair2_w 35
+set tail1_count 7
+set pair2_w 34
 set pair2_l 0.13
 set degen_w 2
 set degen_l 14.2
 set load2_w 2
-set load2_l 31
+set load2_l 27.5
 set tail2_w 6
 set tail2_l 1
 set tail2s_l 0.2
-set tail2_count 5
+set tail2_count 6
 set short_inv_wp 1
 set short_inv_wn 0.5
 set short1_wp 4
 set short2_wp 4
 set short2_wn 2
 set switch_l 0.13
-set track_inv_wp 1
-set track_inv_wn 0.5
-set track_drive_wp 4
-set track_drive_wn 2
+set park_inv_wp 1
+set park_inv_wn 0.5
+set park_drive_wp 4
+set park_drive_wn 2
 set cal_nor_wp {1 1 2 4 4}
 set cal_nor_wn 0.5
-set cal_park_w {1 2 4 8 16}
-set cal_unit 2.72
+set cal_unit 3.1
+set unit_switch_w 0.5
 
 # Magic exits with 0 even when this script stops on an error, so the old GDS
 # is removed first and a failed run leaves none behind
@@ -101,8 +101,6 @@ proc rppd {w l} {
     return [device rppd w $w l $l m 1 nx 1 bar 0 guard 0]
 }
 
-set cap_cell [device cap_cmim w $cal_unit l $cal_unit m 1]
-
 # amplifier rows; pairs and loads are split into halves, A B B A, and the
 # halves of the stage-1 pair are its two fingers
 proc dummy_mos {w l side} {
@@ -161,62 +159,62 @@ set row_logic_p [list \
     [list [pmos $short1_wp $switch_l bottom] {D o1p G shortb S o1n}] \
     [list [pmos $short2_wp $switch_l bottom] {D OUTP G shortb S OUTN}]]
 
-# park switches, nor gates and the track buffer, in rows under the array.
-# wiring on a bottom-plate net loads the top plate through the off units, so
-# these nets stay on the park row's upper tracks and the column tracks
-set row_park {}
-foreach bit {4 3 2 1 0} {
-    set park_w [lindex $cal_park_w $bit]
-    lappend row_park [list [pmos $park_w $switch_l bottom] [list D calp$bit G calb$bit S VCM]]
-    lappend row_park [list [pmos $park_w $switch_l bottom] [list D caln$bit G calb$bit S VCM]]
-}
+# nor gates and the park buffer, in rows under the array
 set row_nor_p [list \
-    [list [pmos $track_inv_wp $switch_l bottom] {D trkn G TRK S VDDA}] \
-    [list [pmos $track_drive_wp $switch_l bottom] {D trkd G trkn S VDDA}]]
+    [list [pmos $park_inv_wp $switch_l bottom] {D parkn G PARK S VDDA}] \
+    [list [pmos $park_drive_wp $switch_l bottom] {D parkd G parkn S VDDA}]]
 set row_nor_n [list \
-    [list [nmos $track_inv_wn $switch_l top] {D trkn G TRK S VSSA}] \
-    [list [nmos $track_drive_wn $switch_l top] {D trkd G trkn S VSSA}]]
+    [list [nmos $park_inv_wn $switch_l top] {D parkn G PARK S VSSA}] \
+    [list [nmos $park_drive_wn $switch_l top] {D parkd G parkn S VSSA}]]
 foreach bit {4 3 2 1 0} {
     set nor_wp [lindex $cal_nor_wp $bit]
     lappend row_nor_p [list [pmos $nor_wp $switch_l bottom] [list D calm$bit G CAL$bit S VDDA]]
-    lappend row_nor_p [list [pmos $nor_wp $switch_l bottom] [list D calb$bit G trkd S calm$bit]]
+    lappend row_nor_p [list [pmos $nor_wp $switch_l bottom] [list D calb$bit G parkd S calm$bit]]
     lappend row_nor_n [list [nmos $cal_nor_wn $switch_l top] [list D calb$bit G CAL$bit S VSSA]]
-    lappend row_nor_n [list [nmos $cal_nor_wn $switch_l top] [list D calb$bit G trkd S VSSA]]
+    lappend row_nor_n [list [nmos $cal_nor_wn $switch_l top] [list D calb$bit G parkd S VSSA]]
 }
 
-# calibration array, 8 by 8 inside a ring of dummies; the p and n columns
-# share one centroid, bits 1 to 4 are centred on it, bit 0 sits next to it,
-# and px and nx are spare dummies
+# calibration array, 8 by 8 inside a ring of dummies, top row first. INP and
+# INN rows share one centroid, bits 1 to 4 are centred on it, bit 0 sits next
+# to it, and px and nx are spare dummies. the rows go P N N P so that only four
+# pairs of top-plate stripes face each other
 set cal_map {
-    {p4 n4 p4 n4 n4 p4 n4 p4}
-    {p4 n4 p4 n4 n4 p4 n4 p4}
-    {p3 n3 p3 n3 n3 p3 n3 p3}
-    {p2 n2 p1 n0 n1 px n2 p2}
-    {p2 n2 p0 n1 nx p1 n2 p2}
-    {p3 n3 p3 n3 n3 p3 n3 p3}
-    {p4 n4 p4 n4 n4 p4 n4 p4}
-    {p4 n4 p4 n4 n4 p4 n4 p4}
+    {p4 p4 p3 p2 p2 p3 p4 p4}
+    {n4 n4 n3 n2 n2 n3 n4 n4}
+    {n4 n4 n3 nx n1 n3 n4 n4}
+    {p4 p4 p3 px p1 p3 p4 p4}
+    {p4 p4 p3 p1 p0 p3 p4 p4}
+    {n4 n4 n3 n1 n0 n3 n4 n4}
+    {n4 n4 n3 n2 n2 n3 n4 n4}
+    {p4 p4 p3 p2 p2 p3 p4 p4}
 }
-set cal_pitch_x 8.0
-set cal_pitch_y 5.5
 
-# the Metal4 bottom-plate tracks of a column run the height of the array side by
-# side, so they are 1 um apart to keep the coupling between bits down. spreading
-# them further cut bits 3 and 4 more than bits 0 to 2 and made the 15 to 16 step
-# of the calibration larger
-set column_track_pitch 1.0
+# gate track of each bit in the channel under a row; bits 1 and 2 never
+# share a row
+array set gate_track {4 0 3 1 2 2 1 2 0 3}
+
+# unit cell, relative to the capacitor centre. the switch sits under the plate
+# with its drain stacked straight up to a short Metal5 tab, and the row's VCM
+# track, well tap and gate tracks run through the channel below it
+set plate_half [expr {$cal_unit / 2.0 + 0.6}]
+set stack_y [expr {-$plate_half - 0.4}]
+set vcm_y [expr {$stack_y - 0.65}]
+set switch_y [expr {$vcm_y - 0.6}]
+set tap_y [expr {$switch_y - 0.98}]
+set gate_track_y0 [expr {$switch_y - 0.35}]
+set gate_track_pitch 0.6
+set cal_pitch_x [expr {2 * $plate_half + 0.6}]
+set cal_pitch_y [expr {$plate_half - $gate_track_y0 + 3 * $gate_track_pitch + 0.4}]
+set stripe_half 0.82
 
 # the routing grid
 set track_pitch 0.8
 set device_gap 1.0
 set trunk_pitch 1.2
-set ports {VDDA VSSA INP INN OUTP OUTN VBN SHORT TRK CAL0 CAL1 CAL2 CAL3 CAL4 VCM}
+set ports {VDDA VSSA OUTP OUTN VBN SHORT PARK CAL0 CAL1 CAL2 CAL3 CAL4 VCM}
 
 # vertical trunks, nearest the rows first; the two nets of a signal pair are kept apart
-set trunks {VSSA OUTP VDDA OUTN VBN o1p VCM o1n tail2a SHORT tail2b shortb INP tail1 INN}
-
-# trunks of the calibration rows, left of those rows
-set cal_trunks {TRK CAL4 CAL3 CAL2 CAL1 CAL0 trkn trkd calb4 calb3 calb2 calb1 calb0}
+set trunks {VSSA OUTP VDDA OUTN VBN o1p o1n tail2a SHORT tail2b shortb tail1}
 
 set rows_x0 0.0
 set trunk_x0 [expr {$rows_x0 - 3.0}]
@@ -224,18 +222,6 @@ array set trunk_x {}
 set index 0
 foreach net $trunks {
     set trunk_x($net) [expr {$trunk_x0 - $index * $trunk_pitch}]
-    incr index
-}
-
-# calibration array left of the trunks, with its rows under it
-set last_trunk [expr {$trunk_x0 - ([llength $trunks] - 1) * $trunk_pitch}]
-set array_right [expr {$last_trunk - 4.0}]
-set cal_x0 [expr {$array_right - 10 * $cal_pitch_x}]
-set cal_y0 [expr {$cal_pitch_y}]
-set cal_rows_x0 [expr {$cal_x0 + 4.0 + [llength $cal_trunks] * $trunk_pitch}]
-set index 0
-foreach net $cal_trunks {
-    set trunk_x($net) [expr {$cal_rows_x0 - 3.0 - $index * $trunk_pitch}]
     incr index
 }
 
@@ -252,6 +238,85 @@ proc trunk_reach {net y} {
     }
 }
 
+# unit cells; the rails of a row run through every cell, so a row of cells
+# joins them by abutment
+set cap_cell [device cap_cmim w $cal_unit l $cal_unit m 1]
+set switch_cell [pmos $unit_switch_w $switch_l bottom]
+
+proc channel_rails {} {
+    global cal_pitch_x vcm_y tap_y switch_y
+    set half [expr {$cal_pitch_x / 2.0}]
+    rect m2 -$half [expr {$vcm_y - 0.15}] $half [expr {$vcm_y + 0.15}]
+    rect nwell -$half [expr {$tap_y - 0.62}] $half [expr {$switch_y + 0.655}]
+    rect nsd [expr {0.3 - $half}] [expr {$tap_y - 0.3}] [expr {$half - 0.3}] [expr {$tap_y + 0.3}]
+    rect nsc [expr {0.45 - $half}] [expr {$tap_y - 0.15}] [expr {$half - 0.45}] [expr {$tap_y + 0.15}]
+    rect m1 -$half [expr {$tap_y - 0.2}] $half [expr {$tap_y + 0.2}]
+}
+
+proc plate_stack {x y} {
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect v1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect v2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect v3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# the capacitor and its switch with the drain stacked up to Metal4, then the
+# via4 and Metal5 tab that join the stack to the bottom plate
+set drain_x [lindex $pin_of($switch_cell,D) 0]
+set source_x [lindex $pin_of($switch_cell,S) 0]
+proc unit_devices {} {
+    global cap_cell switch_cell switch_y drain_x source_x stack_y vcm_y pin_of
+    box 0 0 0 0
+    getcell $cap_cell child 0 0
+    box 0 [snap $switch_y] 0 [snap $switch_y]
+    getcell $switch_cell child 0 0
+    set pin_y [expr {$switch_y + [lindex $pin_of($switch_cell,D) 1]}]
+    plate_stack $drain_x $stack_y
+    rect m1 [expr {$drain_x - 0.13}] $pin_y [expr {$drain_x + 0.13}] $stack_y
+    rect m1 [expr {$source_x - 0.13}] $pin_y [expr {$source_x + 0.13}] [expr {$vcm_y + 0.15}]
+    rect v1 [expr {$source_x - 0.1}] [expr {$vcm_y - 0.1}] [expr {$source_x + 0.1}] [expr {$vcm_y + 0.1}]
+    channel_rails
+}
+
+cellname create cal_unit
+load cal_unit
+unit_devices
+rect v4 [expr {$drain_x - 0.15}] [expr {$stack_y - 0.15}] [expr {$drain_x + 0.15}] [expr {$stack_y + 0.15}]
+rect m5 [expr {$drain_x - 0.25}] [expr {$stack_y - 0.25}] [expr {$drain_x + 0.25}] [expr {0.1 - $plate_half}]
+
+# dummies have their plates tied together through TopVia1. the spares inside
+# the array and the ring cells that the INN stripes cross sit on their row's
+# stripe, the rest of the ring goes to the VCM track of its channel, so that
+# it adds nothing to the top plates
+set via_y [expr {$stack_y - 0.45}]
+proc tied_plates {} {
+    global cap_cell via_y plate_half
+    box 0 0 0 0
+    getcell $cap_cell child 0 0
+    rect m5 -0.45 [expr {$via_y - 0.45}] 0.45 [expr {0.1 - $plate_half}]
+    rect v5 -0.31 [expr {$via_y - 0.31}] 0.31 [expr {$via_y + 0.31}]
+    rect m6 -0.82 [expr {$via_y - 0.82}] 0.82 0
+    channel_rails
+}
+
+cellname create cal_spare
+load cal_spare
+tied_plates
+
+cellname create cal_dummy
+load cal_dummy
+tied_plates
+set tie_x 1.1
+rect m5 0.4 [expr {$via_y - 0.45}] [expr {$tie_x + 0.25}] [expr {$vcm_y + 0.25}]
+rect v4 [expr {$tie_x - 0.15}] [expr {$vcm_y - 0.15}] [expr {$tie_x + 0.15}] [expr {$vcm_y + 0.15}]
+rect m4 [expr {$tie_x - 0.25}] [expr {$vcm_y - 0.25}] [expr {$tie_x + 0.25}] [expr {$vcm_y + 0.25}]
+rect v3 [expr {$tie_x - 0.15}] [expr {$vcm_y - 0.15}] [expr {$tie_x + 0.15}] [expr {$vcm_y + 0.15}]
+rect m3 [expr {$tie_x - 0.2}] [expr {$vcm_y - 0.2}] [expr {$tie_x + 0.2}] [expr {$vcm_y + 0.2}]
+rect v2 [expr {$tie_x - 0.1}] [expr {$vcm_y - 0.1}] [expr {$tie_x + 0.1}] [expr {$vcm_y + 0.1}]
+
 cellname create mdac
 load mdac
 
@@ -259,7 +324,7 @@ load mdac
 # below it, and via3 onto the M4 trunks beside the rows; a dry run only
 # returns the height
 proc draw_row {devices kind gate_side y_floor {x0 ""} {dry 0}} {
-    global bbox_of pin_of trunk_x device_gap track_pitch rows_x0 metal1_pins zone_count track_at
+    global bbox_of pin_of trunk_x device_gap track_pitch rows_x0 metal1_pins zone_count track_at row_extents
     if {$x0 eq ""} {
         set x0 $rows_x0
     }
@@ -446,6 +511,7 @@ proc draw_row {devices kind gate_side y_floor {x0 ""} {dry 0}} {
         rect nwell [expr {$x0 - 2.0}] [expr {$low + $shift}] [expr {$row_x1 + 0.8}] [expr {$high + $shift + 0.3}]
     }
 
+    lappend row_extents [list $y_floor $row_top [expr {$row_x1 + 0.8}]]
     return $row_top
 }
 
@@ -463,122 +529,176 @@ foreach {devices kind side} [list \
     set floor [draw_row $devices $kind $side $floor]
 }
 
-proc unit_center {row column} {
-    global cal_x0 cal_y0 cal_pitch_x cal_pitch_y
-    return [list [expr {$cal_x0 + ($column + 1) * $cal_pitch_x}] [expr {$cal_y0 + ($row + 1) * $cal_pitch_y}]]
-}
-
-proc column_net {column} {
-    global cal_map
-    if {$column < 0} {
-        return INP
-    } elseif {$column > 7} {
-        return INN
+# calibration array right of the stage-1 pair, centred on the pair's INP and
+# INN tracks so that the top plates reach the gates on one short Metal3 pair.
+# the INP bar is TopMetal2 over the first column of units, and the INN bar is
+# TopMetal1 between the array and the pair, reached through the spare column
+lassign $track_at(INP,top) inp_y inp_left
+lassign $track_at(INN,top) inn_y inn_left
+set cal_y0 [expr {$inp_y - 4.5 * $cal_pitch_y}]
+set array_bottom [expr {$cal_y0 + $gate_track_y0 - 3 * $gate_track_pitch - 1.0}]
+set array_top [expr {$cal_y0 + 9 * $cal_pitch_y + $plate_half + 1.0}]
+set pair_right 0.0
+set rows_right 0.0
+foreach extent $row_extents {
+    lassign $extent low high right
+    if {$low < $inp_y && $high > $inp_y} {
+        set pair_right $right
     }
-    return [expr {[string index [lindex $cal_map 0 $column] 0] eq "p" ? "INP" : "INN"}]
+    if {$low < $array_top && $high > $array_bottom} {
+        set rows_right [expr {max($rows_right, $right)}]
+    }
+}
+set array_left [expr {max($pair_right + 4.55, $rows_right + 2.0)}]
+set array_right [expr {$array_left + 10 * $cal_pitch_x}]
+set inp_bar_x [expr {$array_left + 1.5 * $cal_pitch_x}]
+set inn_bar_x [expr {$array_left + 0.5 * $cal_pitch_x - 4.0}]
+
+# trunks of the array and the calibration rows, right of the array
+set cal_trunks {calb4 calb3 calb2 calb1 calb0 VCM parkd parkn PARK CAL0 CAL1 CAL2 CAL3 CAL4}
+set cal_trunk_x0 [expr {$array_right + 1.5}]
+set index 0
+foreach net $cal_trunks {
+    set trunk_x($net) [expr {$cal_trunk_x0 + $index * $trunk_pitch}]
+    incr index
+}
+set cal_rows_x0 [expr {$array_left + 2.0}]
+set strap_x [expr {$cal_trunk_x0 + [llength $cal_trunks] * $trunk_pitch + 0.3}]
+
+proc unit_center {row column} {
+    global array_left cal_y0 cal_pitch_x cal_pitch_y
+    return [list [expr {$array_left + ($column + 1.5) * $cal_pitch_x}] [expr {$cal_y0 + ($row + 1) * $cal_pitch_y}]]
 }
 
-proc unit_net {row column} {
+proc row_net {row} {
+    global cal_map
+    return [expr {[string index [lindex $cal_map [expr {7 - $row}] 0] 0] eq "p" ? "INP" : "INN"}]
+}
+
+proc unit_bit {row column} {
     global cal_map
     if {$row < 0 || $row > 7 || $column < 0 || $column > 7} {
         return ""
     }
-    set code [lindex $cal_map [expr {7 - $row}] $column]
-    if {[string index $code 1] eq "x"} {
-        return ""
-    }
-    return [expr {[string index $code 0] eq "p" ? "calp" : "caln"}][string index $code 1]
+    set bit [string index [lindex $cal_map [expr {7 - $row}] $column] 1]
+    return [expr {$bit eq "x" ? "" : $bit}]
 }
 
-# calibration rows, measured first so that the park row ends under the INN stripe
-lassign [unit_center -1 0] unused bottom_y
-set inn_y [expr {$bottom_y - 5.0}]
-set cal_rows [list $row_nor_n nmos top $row_nor_p pmos bottom $row_park pmos bottom]
+# calibration rows, measured first so that they end under the array
+set cal_rows [list $row_nor_n nmos top $row_nor_p pmos bottom]
 set height 0.0
 foreach {devices kind side} $cal_rows {
     set height [expr {$height + [draw_row $devices $kind $side 0.0 $cal_rows_x0 1]}]
 }
-set floor [expr {$inn_y - 1.5 - $height}]
+set floor [expr {$array_bottom - 1.0 - $height}]
 foreach {devices kind side} $cal_rows {
     set floor [draw_row $devices $kind $side $floor $cal_rows_x0]
 }
+lassign $track_at(VDDA,top) rows_vdda_y rows_vdda_left rows_vdda_right
 
-proc track_x {column net} {
-    global track_of column_track_pitch
-    lassign [unit_center 0 $column] cx
-    return [expr {$cx + 2.4 + [lsearch -exact $track_of($column) $net] * $column_track_pitch}]
-}
-
-# units, with each dummy shorted to its column's top plate through TopVia1
-for {set column -1} {$column <= 8} {incr column} {
-    set nets {}
-    for {set row -1} {$row <= 8} {incr row} {
-        set net [unit_net $row $column]
-        if {$net ne "" && [lsearch -exact $nets $net] < 0} {
-            lappend nets $net
-        }
-    }
-    set nets [lsort -decreasing $nets]
-    set track_of($column) $nets
-    for {set row -1} {$row <= 8} {incr row} {
+# units, each switch gate dropped to its bit's track in the channel
+array set gate_reach {}
+for {set row -1} {$row <= 8} {incr row} {
+    for {set column -1} {$column <= 8} {incr column} {
         lassign [unit_center $row $column] cx cy
+        set bit [unit_bit $row $column]
         box [snap $cx] [snap $cy] [snap $cx] [snap $cy]
-        getcell $cap_cell child 0 0
-        set net [unit_net $row $column]
-        if {$net eq ""} {
-            rect m5 [expr {$cx + 1.5}] [expr {$cy - 0.45}] [expr {$cx + 3.2}] [expr {$cy + 0.45}]
-            rect v5 [expr {$cx + 2.45}] [expr {$cy - 0.31}] [expr {$cx + 3.07}] [expr {$cy + 0.31}]
-            rect m6 [expr {$cx + 1.0}] [expr {$cy - 0.82}] [expr {$cx + 3.45}] [expr {$cy + 0.82}]
-        } else {
-            set tx [track_x $column $net]
-            rect m5 [expr {$cx + 1.5}] [expr {$cy - 0.25}] [expr {$tx + 0.3}] [expr {$cy + 0.25}]
-            rect v4 [expr {$tx - 0.15}] [expr {$cy - 0.15}] [expr {$tx + 0.15}] [expr {$cy + 0.15}]
-            if {![info exists track_top($column,$net)]} {
-                set track_top($column,$net) $cy
-            }
-            set track_top($column,$net) [expr {max($track_top($column,$net), $cy)}]
+        if {$row < 0 || $row > 7 || $column > 7 || ($column < 0 && [row_net $row] eq "INP")} {
+            getcell cal_dummy child 0 0
+            continue
+        }
+        if {$bit eq ""} {
+            getcell cal_spare child 0 0
+            continue
+        }
+        getcell cal_unit child 0 0
+        set ty [expr {$cy + $gate_track_y0 - $gate_track($bit) * $gate_track_pitch}]
+        set pad_y [expr {$cy + $switch_y - 0.23}]
+        rect m2 [expr {$cx - 0.1}] [expr {min($ty - 0.15, $pad_y - 0.75)}] [expr {$cx + 0.1}] [expr {max($ty + 0.15, $pad_y)}]
+        rect v2 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
+        if {![info exists gate_reach($row,$bit)]} {
+            set gate_reach($row,$bit) $cx
         }
     }
 }
 
-# bottom-plate buses on the upper tracks of the park row
-set bus_nets {calp4 caln4 calp3 caln3 calp2 caln2 calp1 caln1 calp0 caln0}
-foreach net $bus_nets {
-    lassign $track_at($net,top) bus_y($net) bus_left($net) bus_right($net)
-}
-foreach key [array names track_top] {
-    lassign [split $key ,] column net
-    set tx [track_x $column $net]
-    set by $bus_y($net)
-    rect m4 [expr {$tx - 0.15}] [expr {$by - 0.25}] [expr {$tx + 0.15}] [expr {$track_top($key) + 0.25}]
-    rect v3 [expr {$tx - 0.15}] [expr {$by - 0.15}] [expr {$tx + 0.15}] [expr {$by + 0.15}]
-    set bus_left($net) [expr {min($bus_left($net), $tx)}]
-    set bus_right($net) [expr {max($bus_right($net), $tx)}]
-}
-foreach net $bus_nets {
-    set by $bus_y($net)
-    rect m3 [expr {$bus_left($net) - 0.25}] [expr {$by - 0.15}] [expr {$bus_right($net) + 0.25}] [expr {$by + 0.15}]
-}
+# row rails out to the trunks right of the array: VCM on Metal2, the well taps
+# on Metal1 to a VDDA strap beyond the trunks, the gate tracks on Metal3
+set strap_low $rows_vdda_y
+set strap_high $rows_vdda_y
+for {set row -1} {$row <= 8} {incr row} {
+    lassign [unit_center $row 0] unused cy
+    set y [expr {$cy + $vcm_y}]
+    set tx $trunk_x(VCM)
+    rect m2 $array_right [expr {$y - 0.15}] [expr {$tx + 0.2}] [expr {$y + 0.15}]
+    rect v2 [expr {$tx - 0.1}] [expr {$y - 0.1}] [expr {$tx + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]
+    rect v3 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.15}]
+    trunk_reach VCM $y
 
-# top-plate stripes on TopMetal1, INP leaves at the top and INN at the bottom
-lassign [unit_center 8 0] unused top_y
-set inp_y [expr {$top_y + 1.16 + 1.64 + 1.2}]
-for {set column -1} {$column <= 8} {incr column} {
-    lassign [unit_center 0 $column] cx
-    if {[column_net $column] eq "INP"} {
-        rect m6 [expr {$cx - 1.16}] [expr {$bottom_y - 1.16}] [expr {$cx + 1.16}] [expr {$inp_y + 1.0}]
-    } else {
-        rect m6 [expr {$cx - 1.16}] [expr {$inn_y - 1.0}] [expr {$cx + 1.16}] [expr {$top_y + 1.16}]
+    set y [expr {$cy + $tap_y}]
+    rect m1 $array_right [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$y + 0.2}]
+    plate_stack $strap_x $y
+    set strap_high [expr {max($strap_high, $y)}]
+
+    foreach key [array names gate_reach $row,*] {
+        set bit [lindex [split $key ,] 1]
+        set ty [expr {$cy + $gate_track_y0 - $gate_track($bit) * $gate_track_pitch}]
+        set tx $trunk_x(calb$bit)
+        rect m3 [expr {$gate_reach($key) - 0.25}] [expr {$ty - 0.15}] [expr {$tx + 0.25}] [expr {$ty + 0.15}]
+        rect v3 [expr {$tx - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.15}] [expr {$ty + 0.15}]
+        trunk_reach calb$bit $ty
     }
 }
-lassign [unit_center 0 -1] left_x
+rect m3 $rows_vdda_right [expr {$rows_vdda_y - 0.15}] [expr {$strap_x + 0.25}] [expr {$rows_vdda_y + 0.15}]
+rect v3 [expr {$strap_x - 0.15}] [expr {$rows_vdda_y - 0.15}] [expr {$strap_x + 0.15}] [expr {$rows_vdda_y + 0.15}]
+rect m4 [expr {$strap_x - 0.15}] [expr {$strap_low - 0.25}] [expr {$strap_x + 0.15}] [expr {$strap_high + 0.25}]
+
+# top-plate stripes out to the bars
+array set bar_span {}
+for {set row 0} {$row <= 7} {incr row} {
+    lassign [unit_center $row 7] cx cy
+    set net [row_net $row]
+    if {$net eq "INP"} {
+        rect m6 $inp_bar_x [expr {$cy - $stripe_half}] $cx [expr {$cy + $stripe_half}]
+        rect v6 [expr {$inp_bar_x - 0.95}] [expr {$cy - 0.95}] [expr {$inp_bar_x + 0.95}] [expr {$cy + 0.95}]
+    } else {
+        rect m6 [expr {$inn_bar_x - 1.0}] [expr {$cy - $stripe_half}] $cx [expr {$cy + $stripe_half}]
+    }
+    if {![info exists bar_span($net)]} {
+        set bar_span($net) [list $cy $cy]
+    }
+    lassign $bar_span($net) low high
+    set bar_span($net) [list [expr {min($low, $cy)}] [expr {max($high, $cy)}]]
+}
+lassign $bar_span(INP) low high
+rect m7 [expr {$inp_bar_x - 1.0}] [expr {$low - 0.95}] [expr {$inp_bar_x + 1.0}] [expr {$high + 0.95}]
+lassign $bar_span(INN) low high
+rect m6 [expr {$inn_bar_x - 1.0}] [expr {$low - $stripe_half}] [expr {$inn_bar_x + 1.0}] [expr {$high + $stripe_half}]
+
+# down to the pair's gate tracks, INP from a pad between two INP rows
+proc drop_to_m3 {x y} {
+    rect v5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect m5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    rect v4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect v3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+if {[row_net 3] ne "INP" || [row_net 4] ne "INP"} {
+    error "the INP pad needs INP rows on both sides of the pair's track"
+}
+set drop_x [expr {$inp_bar_x - 1.4}]
+rect m6 [expr {$inp_bar_x - 2.35}] [expr {$inp_y - 0.95}] [expr {$inp_bar_x + 0.95}] [expr {$inp_y + 0.95}]
+rect v6 [expr {$inp_bar_x - 0.95}] [expr {$inp_y - 0.95}] [expr {$inp_bar_x + 0.95}] [expr {$inp_y + 0.95}]
+drop_to_m3 $drop_x $inp_y
+rect m3 $inp_left [expr {$inp_y - 0.15}] [expr {$drop_x + 0.25}] [expr {$inp_y + 0.15}]
+drop_to_m3 $inn_bar_x $inn_y
+rect m3 $inn_left [expr {$inn_y - 0.15}] [expr {$inn_bar_x + 0.25}] [expr {$inn_y + 0.15}]
 foreach {net y} [list INP $inp_y INN $inn_y] {
-    set tx $trunk_x($net)
-    rect m6 [expr {$left_x - 1.16}] [expr {$y - 1.0}] [expr {$tx + 1.6}] [expr {$y + 1.0}]
-    rect v5 [expr {$tx + 0.6}] [expr {$y - 0.31}] [expr {$tx + 1.22}] [expr {$y + 0.31}]
-    rect m5 [expr {$tx - 0.3}] [expr {$y - 0.45}] [expr {$tx + 1.32}] [expr {$y + 0.45}]
-    rect v4 [expr {$tx - 0.15}] [expr {$y - 0.15}] [expr {$tx + 0.15}] [expr {$y + 0.15}]
-    trunk_reach $net $y
+    set x [expr {$inn_bar_x - 1.8}]
+    box [snap $x] [snap [expr {$y - 0.15}]] [snap [expr {$x + 0.3}]] [snap [expr {$y + 0.15}]]
+    label $net c m3
+    port make
 }
 
 # trunks and port labels

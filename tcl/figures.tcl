@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-set usage "usage: tclsh figures.tcl wake FILE --vddd V --from-ns T | convert FILE --vddd V --from-ns T --count N ?--cycles M? | pulses FILE --vddd V --width-ns W"
+set usage "usage: tclsh figures.tcl wake FILE --vddd V --from-ns T --frequency-hz F --count N | convert FILE ?FILE ...? --vddd V --from-ns T --count N ?--cycles M? ?--max-skew-ps S? | pulses FILE --vddd V --width-ns W"
 
 proc parse_options {arguments allowed required} {
     set options [dict create]
@@ -39,55 +39,90 @@ proc print_figures {figures} {
     }
 }
 
-proc wake {file arguments} {
-    set options [parse_options $arguments {--vddd --from-ns} {--vddd --from-ns}]
-    set samples [samples_from $file [dict get $options vddd] [dict get $options from-ns]]
-    if {[llength $samples] < 8} {
-        error "only [llength $samples] samples from [dict get $options from-ns] ns on, at least 8 are needed"
-    }
-
-    set times {}
-    set codes {}
-    foreach sample $samples {
-        lappend times [lindex $sample 0]
-        lappend codes [lindex $sample 1]
-    }
-    set fit [::measure::sine_fit $times $codes]
-    print_figures [list \
-        error_lsb [format %.3f [dict get $fit max_error]] \
-        sinad_db [format %.2f [dict get $fit sinad_db]] \
-        samples [llength $samples]]
-}
-
-proc convert {file arguments} {
-    set options [parse_options $arguments {--vddd --from-ns --count --cycles} {--vddd --from-ns --count}]
-    set count [dict get $options count]
+proc check_count {count} {
     if {![string is integer -strict $count] || $count < 8} {
         error "--count must be an integer of at least 8, not $count"
     }
+}
+
+# the first count samples from the cut on
+proc first_samples {file options} {
+    set count [dict get $options count]
     set samples [samples_from $file [dict get $options vddd] [dict get $options from-ns]]
     if {[llength $samples] < $count} {
-        error "only [llength $samples] samples from [dict get $options from-ns] ns on, $count are needed"
+        error "only [llength $samples] samples in $file from [dict get $options from-ns] ns on, $count are needed"
     }
+    return [lrange $samples 0 $count-1]
+}
 
+proc wake {files arguments} {
+    set options [parse_options $arguments {--vddd --from-ns --frequency-hz --count} {--vddd --from-ns --frequency-hz --count}]
+    if {[llength $files] != 1} {
+        error "wake takes one record, not [llength $files]"
+    }
+    check_count [dict get $options count]
+
+    set times {}
     set codes {}
-    foreach sample [lrange $samples 0 $count-1] {
+    foreach sample [first_samples [lindex $files 0] $options] {
+        lappend times [lindex $sample 0]
         lappend codes [lindex $sample 1]
     }
+    set fit [::measure::sine_fit_at $times $codes [dict get $options frequency-hz]]
+    print_figures [list \
+        error_lsb [format %.3f [dict get $fit max_error]] \
+        sinad_db [format %.2f [dict get $fit sinad_db]] \
+        samples [llength $codes]]
+}
+
+# several records are joined in the order given, and their strobe times must
+# agree sample by sample with those of the first
+proc convert {files arguments} {
+    set options [parse_options $arguments {--vddd --from-ns --count --cycles --max-skew-ps} {--vddd --from-ns --count}]
+    check_count [dict get $options count]
+
+    set codes {}
+    set skew 0.0
+    foreach file $files {
+        set times {}
+        foreach sample [first_samples $file $options] {
+            lappend times [lindex $sample 0]
+            lappend codes [lindex $sample 1]
+        }
+        if {![info exists reference]} {
+            set reference $times
+        }
+        foreach time $times first $reference {
+            set skew [expr {max($skew, abs($time - $first) * 1e12)}]
+        }
+    }
+    if {[dict exists $options max-skew-ps] && $skew > [dict get $options max-skew-ps]} {
+        error "strobe times of the records differ by up to [format %.1f $skew] ps,\
+            more than [dict get $options max-skew-ps] ps"
+    }
+
     set signal {}
     if {[dict exists $options cycles]} {
         set signal [dict get $options cycles]
     }
     set spectrum [::measure::spectral_figures $codes $signal]
-    print_figures [list \
+    set figures [list \
         sndr_db [format %.2f [dict get $spectrum sndr_db]] \
         sfdr_db [format %.2f [dict get $spectrum sfdr_db]] \
         hd3_db [format %.2f [dict get $spectrum hd3_db]] \
-        samples $count]
+        samples [llength $codes]]
+    if {[llength $files] > 1} {
+        lappend figures strobe_skew_ps [format %.2f $skew]
+    }
+    print_figures $figures
 }
 
-proc pulses {file arguments} {
+proc pulses {files arguments} {
     set options [parse_options $arguments {--vddd --width-ns} {--vddd --width-ns}]
+    if {[llength $files] != 1} {
+        error "pulses takes one record, not [llength $files]"
+    }
+    set file [lindex $files 0]
     set vddd [dict get $options vddd]
     ::measure::check_vddd $vddd
     set data [::measure::read_wrdata $file]
@@ -109,11 +144,18 @@ proc pulses {file arguments} {
 }
 
 if {[catch {
-    lassign $argv command file
-    if {$command ni {wake convert pulses} || $file eq {}} {
+    set command [lindex $argv 0]
+    set files {}
+    foreach argument [lrange $argv 1 end] {
+        if {[string match --* $argument]} {
+            break
+        }
+        lappend files $argument
+    }
+    if {$command ni {wake convert pulses} || [llength $files] == 0} {
         error $usage
     }
-    $command $file [lrange $argv 2 end]
+    $command $files [lrange $argv [llength $files]+1 end]
 } message]} {
     puts stderr "figures: [lindex [split $message \n] 0]"
     exit 1

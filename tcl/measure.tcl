@@ -436,8 +436,9 @@ proc ::measure::start_omega {taus values} {
     return $best
 }
 
-proc ::measure::sine_fit {times values {frequency {}}} {
-    variable pi
+# times are centred and scaled to the record's span, so the fit's columns stay
+# well conditioned for records a few hundred nanoseconds long
+proc ::measure::fit_record {times values} {
     set count [llength $values]
     if {[llength $times] != $count} {
         error "sine fit needs as many times as values ([llength $times] and $count)"
@@ -449,22 +450,73 @@ proc ::measure::sine_fit {times values {frequency {}}} {
     check_numbers $values "sample value"
     check_times $times
 
-    # normalised time
-    set first [lindex $times 0]
-    set span [expr {[lindex $times end] - $first}]
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
     set centre [expr {([tcl::mathop::+ {*}$times]) / $count}]
     set taus {}
     foreach time $times {
         lappend taus [expr {($time - $centre) / $span}]
     }
+    return [list $taus $centre $span]
+}
+
+proc ::measure::check_frequency {frequency what} {
+    check_number $frequency $what
+    if {$frequency <= 0} {
+        error "$what must be positive, not $frequency"
+    }
+}
+
+# the residual rms is taken over the degrees of freedom that the fit leaves
+proc ::measure::sine_result {taus values omega centre span coefficients freedom} {
+    variable pi
+    lassign $coefficients a b c
+    set amplitude [expr {hypot($a, $b)}]
+    set frequency [expr {$omega / (2 * $pi * $span)}]
+    set phase [expr {atan2(-$b, $a) - 2 * $pi * $frequency * $centre}]
+    set phase [expr {atan2(sin($phase), cos($phase))}]
+    set residuals {}
+    set sum 0.0
+    foreach tau $taus value $values {
+        set residual [expr {$value - $a * cos($omega * $tau) - $b * sin($omega * $tau) - $c}]
+        lappend residuals $residual
+        set sum [expr {$sum + $residual ** 2}]
+    }
+    set rms [expr {sqrt($sum / $freedom)}]
+    if {$amplitude <= 1e-9 * [largest_magnitude $values]} {
+        error "record holds no sine"
+    }
+    if {$rms == 0} {
+        error "sine fit left no residual, SINAD is undefined"
+    }
+    return [dict create \
+        amplitude $amplitude \
+        frequency $frequency \
+        phase $phase \
+        offset $c \
+        rms $rms \
+        sinad_db [expr {20 * log10($amplitude / sqrt(2) / $rms)}] \
+        max_error [largest_magnitude $residuals]]
+}
+
+# three-parameter fit at a known frequency (IEEE Std 1241)
+proc ::measure::sine_fit_at {times values frequency} {
+    variable pi
+    lassign [fit_record $times $values] taus centre span
+    check_frequency $frequency "sine frequency"
+    set omega [expr {2 * $pi * $frequency * $span}]
+    set fit [fit3 $taus $values $omega]
+    return [sine_result $taus $values $omega $centre $span [lrange $fit 0 2] [expr {[llength $values] - 3}]]
+}
+
+# four-parameter fit, the frequency found from the record
+proc ::measure::sine_fit {times values {frequency {}}} {
+    variable pi
+    lassign [fit_record $times $values] taus centre span
 
     if {$frequency eq {}} {
         set omega [start_omega $taus $values]
     } else {
-        check_number $frequency "start frequency"
-        if {$frequency <= 0} {
-            error "start frequency must be positive, not $frequency"
-        }
+        check_frequency $frequency "start frequency"
         set omega [expr {2 * $pi * $frequency * $span}]
     }
     lassign [fit3 $taus $values $omega] a b c sum
@@ -508,32 +560,9 @@ proc ::measure::sine_fit {times values {frequency {}}} {
         error "sine fit did not converge in 50 iterations"
     }
 
-    # results
-    set amplitude [expr {hypot($a, $b)}]
-    set frequency [expr {$omega / (2 * $pi * $span)}]
-    set phase [expr {atan2(-$b, $a) - 2 * $pi * $frequency * $centre}]
-    set phase [expr {atan2(sin($phase), cos($phase))}]
-    set residuals {}
-    foreach tau $taus value $values {
-        lappend residuals [expr {$value - $a * cos($omega * $tau) - $b * sin($omega * $tau) - $c}]
-    }
-    set rms [expr {sqrt($sum / ($count - 4))}]
-    set peak [largest_magnitude $values]
-    if {$amplitude <= 1e-9 * $peak} {
-        error "record holds no sine"
-    }
-    if {$rms == 0} {
-        error "sine fit left no residual, SINAD is undefined"
-    }
-    return [dict create \
-        amplitude $amplitude \
-        frequency $frequency \
-        phase $phase \
-        offset $c \
-        rms $rms \
-        sinad_db [expr {20 * log10($amplitude / sqrt(2) / $rms)}] \
-        max_error [largest_magnitude $residuals] \
-        iterations $iteration]
+    set result [sine_result $taus $values $omega $centre $span [list $a $b $c] [expr {[llength $values] - 4}]]
+    dict set result iterations $iteration
+    return $result
 }
 
 # spectrum

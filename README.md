@@ -59,7 +59,7 @@ Every figure below comes from a schematic simulation of this version, run bench 
 
 The CI run also gave the bias start-up (at most 69.0 ns at ss_hot against 200 ns) and the sequencer figures (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision). SINAD is met at every corner since the off calibration units are parked to VCM while the top plates track (design notes). The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
 
-The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl` and judged in `signoff/mdac.toml` on its extraction (DRC clean; LVS matches once the schematic drops its wire estimates), while `signoff/thalix.toml` still simulates its schematic, because on the extraction the calibration bits step unevenly and the residue gain sits too low for the search to find spare codes at tt and ff_hot.
+The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl`. Both configurations simulate its extraction: `signoff/mdac.toml` (kind analog) also checks its DRC and LVS, and every bench of `signoff/thalix.toml` that includes the MDAC simulates the extracted netlist, while the other blocks are schematics with estimated wire loads. In the whole-circuit records thalix_cal is not simulated. Its outputs toward the analog are constant once it has calibrated, so the benches drive CAL from the trim search's code with FORCE and HOLD low, and form DOUT from D1 and D2 themselves.
 
 ## Tools
 
@@ -70,7 +70,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make` | runs the typical conversion (trim search, then the whole circuit at tt) and prints its SNDR and power |
 | `make test` | runs what CI runs: the unit tests of the measurement code, the MDAC drawing, then `signoff run` on every configuration in `signoff/` side by side, then prints the pending list |
 | `make sim BENCH=mdac_thd CORNER=ss_hot` | runs one bench at one corner |
-| `make audit` | runs the wake record at every corner and the convert record at tt, and fails unless the four decision-audit rows are met |
+| `make audit` | runs the wake record at every corner, the convert record at tt and a second wake stimulus (1.37 MHz, 130 degrees) at every corner, fails unless the four decision-audit rows are met, and writes the second stimulus's figures to `build/audit.txt` |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `signoff/extra/crossed.toml` and writes `build/crossed/summary.txt` |
 | `make layout`, `make layout-plot` | draws the MDAC into `build/layout/mdac.gds`, and renders `doc/mdac_layout.png` from it |
 | `make pilot CORNER=tt` | prints the CPU seconds of one whole-circuit conversion |
