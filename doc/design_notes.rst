@@ -15,6 +15,18 @@ Illegal counter states were kept for good
 Whole-circuit simulation cost
    The sequencer alone, about 1300 sg13_lv transistors, costs 70 to 80 s of one core a 50 ns frame at tt in ngspice (25 and 30 ns test runs, 4 Newton iterations a time point, 20 ms a matrix load). The 4-conversion pilot of the whole circuit (pilot bench, five frames from power-down release) took 549 s at tt, 104 s a conversion, with other runs sharing the machine. A separate pilot at ss_cold was not run. The wake runs of the first whole signoff run cost 125 s a conversion at tt, 131 s at ss_cold, 123 s at ss_hot and 124 s at ff_hot (34 frames each, eight runs sharing eight cores), and the whole spec check took 91 minutes. This is about twice the 50 s a conversion that the plan allows, so the whole-circuit benches carry a 110-minute limit and CI takes longer than its 30-minute aim. Gear integration was slower (787 against 606 time points in 30 ns), tighter vntol and abstol changed nothing, and a trtol of 25 saved 20%, which was not taken because it loosens the truncation error of every analog node. With gear and KLU in the whole-circuit deck, the pilot bench at tt took 624 s for its 5.3 frames, 118 s a conversion, with seven other simulations sharing the eight cores.
 
+Simulation cost
+---------------
+
+CI took over 100 minutes
+   A CI run took 103.7 minutes on eight cores, because one whole-circuit record (35 conversions for convert and 33.4 for wake, 100 to 125 s of one core each, behind a trim search) was its critical path, the records started about 11 minutes in behind the offset samples, and the two configurations each took every core. The wake record now keeps 16 samples from 400 ns after the release and stops 5 ns after the 16th strobe (24.8 conversions), and both wake figures come from a three-parameter sine fit at the bench's own frequency, whose residual is taken over N - 3 degrees of freedom. The convert record runs as two records of 16 coherent samples side by side after one trim search, the second with the sine 180 degrees ahead, which holds samples 16 to 31 of the old 32-sample record. The bench fails unless the strobe times of the two records agree within 10 ps, orders the 32 codes for the spectrum, sums the two decision audits and averages the two powers. The whole-circuit rows now stand first, so their benches start first, and `make signoff` gives the thalix configuration seven cores and the mdac configuration one.
+
+Split convert record against the whole record
+   On the circuit of the previous version at tt (signoff sim of the convert bench, one core a process, 2026-12-21), the split record and the 35-conversion record gave the same 32 codes, 62.95 dB SNDR, 67.04 dB SFDR and -108.93 dB HD3, both with calibration code 13 and no wrong decision. The strobe times of the two split records agreed within 2.93 ps, and they matched the whole record's samples 0 to 15 and 16 to 31 within 0.10 ps. The power was 0.7683 mW (0.7700 and 0.7665 mW for the two records) against 0.7680 mW. The split record took 37.0 minutes (a 79 s trim search, then 2129 and 2076 s side by side) and the whole record 66.9 minutes. The new wake bench on the same circuit at tt gave a largest error of 0.484 LSB and 62.07 dB SINAD over its 16 samples, with no wrong decision, in 49.8 minutes.
+
+Extraction raised the cost of every run with the MDAC
+   With the unit array and the drawn MDAC, the pilot bench costs 141.5 s a conversion at tt on the extraction and 132.9 s on the schematic, with eight simulations sharing the eight cores (signoff sim of pilot, 2026-12-21), against 112 to 118 s before. An offset sample takes about 52 s on the extraction against 26 s on the schematic and 17 s with the old array (two samples at tt each), because the 910 coupling capacitors of the extracted MDAC make the matrix of this small deck much denser. KLU did not change it (54 s), and parking the off units saved only 10 s. A residue gain run for cal_sweep takes about 21 s.
+
 Front end
 ---------
 
@@ -56,6 +68,9 @@ Comparator decisions inverted by the integration method
 
 Audit counted decisions on empty top plates
    The first version of the audit found 4 wrong comparator 2 decisions in the wake record at ss_cold and in the convert record at tt, with -75 to -141 mV at the inputs. All of them came before the first strobe, when the SAR2 top plates still sat near ground after power-down (0.002 V and 0.077 V at ss_cold), far below comparator 2's input range, and none of them converts a sample. The audit now judges the decisions from the first strobe on and prints how many it left out. On the records of 2026-12-20 (signoff sim of wake at every corner and of convert and calmode at tt, schematic) every judged decision agrees with its input: 163 of comparator 1 and 193 of comparator 2 in each wake record.
+
+Second wake stimulus decided against small inputs
+   A wake record at ss_cold with another frequency and phase than the bench's had one comparator 1 decision against a +2.14 mV input, because the StrongARM kicks the top plates at its clock edge after two large decisions of the same sign. `make audit` therefore also runs a second stimulus (1.37 MHz, 130 degrees) at every corner. On the previous circuit at tt it found 3 wrong comparator 1 decisions (+0.52, -0.56 and -3.80 mV). On this version (extracted MDAC, signoff sim of wake_alt from signoff/extra/audit.toml, 2026-12-21) it found 4, 1, 2 and 1 of 121 judged comparator 1 decisions at tt, ss_cold, ss_hot and ff_hot against inputs of -3.54 to +0.75 mV, and none of comparator 2. The redundancy absorbed them, with largest errors of 0.70, 0.50, 0.61 and 0.50 LSB and SINAD of 58.4, 62.8, 59.6 and 62.9 dB. The top plates must be isolated from the kickback (a preamplifier, which the offset needs anyway, or neutralisation capacitors), which joins the next offset attempt, and the case is on the pending list.
 
 Wake-up record below its SINAD at tt and ss_hot
    The wake record gives 53.95 dB at tt and 54.48 dB at ss_hot against the 56 dB of convert_all (schematic, CI run of the previous version). A rerun of the first 760 ns at tt that saved the inner nodes (same deck and codes as the CI record) located the error. D2 follows the SAR2 top plates within 0.56 LSB of a straight line, the MDAC output follows 4.989 times the SAR1 top-plate residue within 0.53 mV from 76 ns on, the SAR1 bottom plates are within 0.5 mV of the input at the end of tracking, and the sampling edges are spaced evenly within 7 ps. Against the sampled input the codes stay within 1 LSB of a straight line from 176 to 626 ns, but miss by -2.7 and -1.5 LSB at 76 and 126 ns and by -1.9 LSB at 676 ns, the samples next to the input's peaks, and the SAR1 top-plate residue carries the same errors (2.4, 1.2 and 1.7 mV). During the first SAR1 trials at full scale the top plates swing from 0.22 V to 1.21 V, above VDDA. Leakage through the PMOS top-plate switches and calibration park switches was suspected, because a 16 um switch conducts 0.27 nA at tt with its top-plate side at 1.2 V (2.3 nA at ss_hot), but the same rerun with the n-wells of those switches at 1.6 V gave the same errors (2.7, 1.4 and 2.0 mV), so leakage of the switches' wells is not the cause. The same 760 ns rerun with every calibration bit set (no off unit, so no floating bottom plate) cut the errors to 1.1, 0.7 and 0.8 mV, and with every bit clear (31 floating units a side) they grew to 5.8, 2.7 and 3.3 mV. The decision audit passed on the original rerun, the raised-well rerun and the all-set rerun, but found two inverted comparator 1 decisions (-2.4 and +2.9 mV at 90.5 and 540.5 ns) in the all-clear rerun, so its figures only show the trend. In that last run the floating bottom plates of bit 4 sat at a mean of 1.35 V just after the release and drifted down to 1.21 V by 750 ns, and they swung up to 1.73 V at the input's peaks. So the off units' bottom plates start above VDDA after the release and ride higher still at the peaks, the park PMOS then conducts from drain to source with its gate at VDDA (raising its well does not stop the channel), charge is lost from the top plates, and the loss fades as the nodes come down over the first microsecond. Why the bottom plates start so high was not examined. The off units are now parked to VCM while the top plates track. The MDAC has a track input (TRK, from the sequencer's TRKT), and each bit's inverter became a NOR of its CAL bit and the buffered track line, so an off unit floats only from the end of tracking and starts every conversion with no charge on it. In a rerun of the first 760 ns at tt with the same codes, the park gates passed 0.45 V about 0.21 ns after TRKT fell, 0.16 ns before EN1 rose, the top-plate residue errors at 76, 126 and 676 ns fell to 1.0, 0.7 and 0.8 mV (the figures of the all-set run), and the audit found no wrong decision. The wake records then gave SINAD of 60.58 dB at tt and 61.03 dB at ss_hot with largest errors of 0.53 and 0.57 LSB (signoff sim of wake, 2026-12-21, schematic). The residue memory after an overloaded frame, which cal_sweep reads from the 15 to 16 gap, fell from -0.38 and -0.59% to -0.03 and -0.01% at ss_hot and ff_hot (cal_sweep, 2026-12-21), so the floating plates had also carried charge from one frame to the next. The off bottom plates of bit 4 still reach 1.29 V at the input's peaks (top plates up to 1.27 V), because they start each conversion about 60 mV above VCM on both sides once the park and top-plate switches have opened.
