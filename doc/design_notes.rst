@@ -21,6 +21,65 @@ Simulation cost
 CI took over 100 minutes
    A CI run took 103.7 minutes on eight cores, because one whole-circuit record (35 conversions for convert and 33.4 for wake, 100 to 125 s of one core each, behind a trim search) was its critical path, the records started about 11 minutes in behind the offset samples, and the two configurations each took every core. The wake record now keeps 16 samples from 400 ns after the release and stops 5 ns after the 16th strobe (24.8 conversions), and both wake figures come from a three-parameter sine fit at the bench's own frequency, whose residual is taken over N - 3 degrees of freedom. The convert record runs as two records of 16 coherent samples side by side after one trim search, the second with the sine 180 degrees ahead, which holds samples 16 to 31 of the old 32-sample record. The bench fails unless the strobe times of the two records agree within 10 ps, orders the 32 codes for the spectrum, sums the two decision audits and averages the two powers. The whole-circuit rows now stand first, so their benches start first, and `make signoff` gives the thalix configuration seven cores and the mdac configuration one.
 
+Bench minutes of the CI run
+   The CI run of commit 17bef71 (clean clone, eight cores, 2026-12-21) took 100.5 minutes. The times below are minutes from the start of the signoff runs, read from the run folders' file times, and the core-minutes add up every run of the bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - runs
+        - start
+        - end
+        - core-minutes
+      * - wake
+        - 4
+        - 0.1
+        - 66.3
+        - 258
+      * - convert (two records side by side)
+        - 1
+        - 0.1
+        - 50.1
+        - 50 (about 100 of two processes)
+      * - mdac_thd
+        - 4
+        - 0.1
+        - 6.5
+        - 12
+      * - cal_sweep
+        - 4
+        - 5.4
+        - 41.0
+        - 67
+      * - offset
+        - 120
+        - 37.6
+        - 69.4
+        - 96
+      * - pd, bias, sequencer, sequencer_start
+        - 8
+        - 69.0
+        - 74.8
+        - 22
+      * - park_order
+        - 4
+        - 70.7
+        - 76.3
+        - 17
+      * - comparator, comparator2, sampling, sar2_settle
+        - 16
+        - 72.5
+        - 78.4
+        - 18
+      * - calmode
+        - 1
+        - 75.9
+        - 97.0
+        - 21
+
+   The mdac configuration took about 20 minutes on its one core (DRC 6.2 minutes, the four mdac_thd runs 13.5 minutes). The fault check of the thalix configuration then reran mdac_thd on the patched drawing at the four corners. Calmode is the tail of the run, because its row comes after the offset samples.
+
 Split convert record against the whole record
    On the circuit of the previous version at tt (signoff sim of the convert bench, one core a process, 2026-12-21), the split record and the 35-conversion record gave the same 32 codes, 62.95 dB SNDR, 67.04 dB SFDR and -108.93 dB HD3, both with calibration code 13 and no wrong decision. The strobe times of the two split records agreed within 2.93 ps, and they matched the whole record's samples 0 to 15 and 16 to 31 within 0.10 ps. The power was 0.7683 mW (0.7700 and 0.7665 mW for the two records) against 0.7680 mW. The split record took 37.0 minutes (a 79 s trim search, then 2129 and 2076 s side by side) and the whole record 66.9 minutes. The new wake bench on the same circuit at tt gave a largest error of 0.484 LSB and 62.07 dB SINAD over its 16 samples, with no wrong decision, in 49.8 minutes.
 
@@ -100,7 +159,7 @@ First-stage offset above its limit
    The offset bench at tt with 30 fixed-seed samples gave a comparator trip sigma of 5.5 mV and an MDAC input zero sigma of 3.0 mV, so the combined 3-sigma figure was 20.4 mV against the 12 mV row (schematic). The comparator had been sized for 2.2 mV from an estimate of the pair's matching alone. Its latch devices were 3 um by 0.13 um. A first attempt at 6 um by 0.26 um for both latch pairs, with the input pair unchanged, lowered the total sigma to 5.45 mV (28 of 30 samples ran; two stopped on a time step at the top-plate node) and left the 1 mV resolve time at 0.76 ns at ss_cold, so the input pair dominates. The pair needs about four times its 6 um2 a side, which adds about 150 fF to each SAR1 top plate, lowers k and moves the MDAC gain and the calibration range with it. That change is left open and the row stands on the pending list.
 
 Offset samples stopped on a time step
-   With the comparator's internal wire estimates in place, 4 of the 120 offset samples (2 at ss_cold, 1 at ss_hot, 1 at ff_hot) stopped on 'timestep too small' at the top-plate node under the trapezoidal default, and the row could not be judged. The offset deck now integrates with gear, and three of the four then run. Sample 20 at ss_cold still stopped at 317 ns. Later the ramp was shortened from 500 to 250 ns so that the 120 samples take less of the CI run, and then one sample each at ss_cold, ss_hot and ff_hot stopped at top1p. With the time step held to 0.25 ns every one of the 120 samples runs, at about 20 s a sample against 33 s for the 500 ns ramp, and the row is measured at every corner (offset bench, 30 samples a corner, 2026-12-20, schematic). When the MDAC gained its park gates, sample 10 at ss_cold stopped again at 120 ns at top1p, although the gates sit at fixed levels in this bench. With the step held to 0.2 ns all 120 samples ran again and gave the same figures within 0.1 mV (offset bench, 30 samples a corner, 2026-12-21, schematic).
+   With the comparator's internal wire estimates in place, 4 of the 120 offset samples (2 at ss_cold, 1 at ss_hot, 1 at ff_hot) stopped on 'timestep too small' at the top-plate node under the trapezoidal default, and the row could not be judged. The offset deck now integrates with gear, and three of the four then run. Sample 20 at ss_cold still stopped at 317 ns. Later the ramp was shortened from 500 to 250 ns so that the 120 samples take less of the CI run, and then one sample each at ss_cold, ss_hot and ff_hot stopped at top1p. With the time step held to 0.25 ns every one of the 120 samples runs, at about 20 s a sample against 33 s for the 500 ns ramp, and the row is measured at every corner (offset bench, 30 samples a corner, 2026-12-20, schematic). When the MDAC gained its park gates, sample 10 at ss_cold stopped again at 120 ns at top1p, although the gates sit at fixed levels in this bench. With the step held to 0.2 ns all 120 samples ran again and gave the same figures within 0.1 mV (offset bench, 30 samples a corner, 2026-12-21, schematic). On the extracted MDAC with the unit array, sample 19 at ss_cold and sample 13 at ss_hot stopped on a time step at top1p again (CI run of 17bef71), so those corners are judged on 29 samples.
 
 Static preamplifier moved the top-plate attenuation
    A second attempt put a static preamplifier ahead of the StrongARM (NMOS pair of 24 um by 0.75 um a side, 12 kohm rppd loads, three bias units on VBN, so it draws nothing in power-down) and shrank the StrongARM pair to 8 um by 0.2 um with 0.2 um latch devices. The stage-1 MDAC pair grew to 13 um by 2.5 um (32.5 um2, W/L 5.2) and the stage-2 tails became separate instances. The offset bench then gave 10.46, 10.56, 11.17 and 10.79 mV at 3 sigma at tt, ss_cold, ss_hot and ff_hot (30 samples, schematic), with comparator trip sigmas of 2.0 to 2.3 mV and MDAC zero sigmas of 2.4 to 2.7 mV, against the 9 mV design target. Two faults kept it out of the circuit. The preamplifier and the larger pair add about 310 fF to each SAR1 top plate, which lowers k from 0.84 to about 0.70 at mid code, so at tt the residue gain reached only 3.86 even at calibration code 0 (cal_sweep at tt, stopped after code 18). The sampling bench with VBN biased showed the top plates creeping by about 8 mV with a 3 ns time constant after the MSB step at ss_hot. The likely cause, not yet confirmed by a run, is the drain swing of the fully steered preamplifier pair coupling into the top plate through its gate-drain capacitance. Larger MDAC pairs at the same W/L stop near 2.2 mV, because the stage-2 pair (35 um by 0.13 um) adds about 2.1 mV at the input through the kit's fixed length spread, and a stage-1 W/L of 6.2 reached 2.0 mV but gave -47.4 dB THD at ss_cold. The next attempt needs the MDAC gain re-centred for the lower k, a preamplifier whose outputs are clamped or shorted in reset, and a longer stage-2 pair.
@@ -136,7 +195,7 @@ Residue gain re-centred for the unit array
    The larger units lower the top-plate attenuation k at mid code from about 0.84 to about 0.78, and with the unit array and the present amplifier the extraction gave G(16) = 3.668 at tt with the best code 5 (cal_sweep on the extraction, 2026-12-21), while ss_hot and ff_hot could not reach 4 at all in a schematic with estimated unit parasitics. Stage 1 now has seven tail units (140 uA) and 9.5 um pairs at the same length, with 45.4 um loads (5.9 kohm), and stage 2 has six tail units a side with 34 um pairs and 27.5 um loads (3.6 kohm) at the same degeneration. The gain rose by about 12% (A = 5.59 at tt in mdac_thd). Longer loads alone pushed the stage-2 output common mode to 0.650 V at ss_hot, wider stage-2 pairs and less degeneration lowered THD at ss_cold, and a stage-1 drop near 0.6 V at ff_hot compressed the pair (stage-1 THD of -50 dB there), so stage 1 grew in width with its current. On the extraction mdac_thd gives -49.99 dB at ss_cold and -54.03 dB at ff_hot with tau of 2.96 and 2.03 ns, and the MDAC and bias draw 300 and 789 uW at those corners (mdac_thd of the thalix configuration on the extraction, 2026-12-21). At tt the MDAC and bias draw about 500 uW, 69 uW more than before.
 
 Park line against the release of the top plates
-   The park gates turned off 0.21 ns after TRKT fell and 0.16 ns before EN1 moved the bottom plates at tt, and the per-unit switches load each gate line more. A unit still parked when the bottom plates leave the input would act as an on unit for that jump. The sequencer now drives a PARK line, the NOR of q2, q7, the held HOLD and PD, which covers phases 0 to 2 of a tracking frame and so ends a whole phase before TRKT. The park_order bench drives the extracted MDAC from the sequencer with every calibration bit off and measures the time from the last park gate reaching 90% of VDDA to the fall of TRKT: 2.26 ns at ss_cold and 2.66 ns at ff_hot (signoff sim, extraction, 2026-12-21), with EN1 rising 1.60 and 0.85 ns after TRKT. Row park_lead holds it at 1 ns or more at every corner.
+   The park gates turned off 0.21 ns after TRKT fell and 0.16 ns before EN1 moved the bottom plates at tt, and the per-unit switches load each gate line more. A unit still parked when the bottom plates leave the input would act as an on unit for that jump. The sequencer now drives a PARK line, the NOR of q2, q7, the held HOLD and PD, which covers phases 0 to 2 of a tracking frame and so ends a whole phase before TRKT. The park_order bench drives the extracted MDAC from the sequencer with every calibration bit off and measures the time from the last park gate reaching 90% of VDDA to the fall of TRKT: 2.49, 2.26, 2.23 and 2.66 ns at tt, ss_cold, ss_hot and ff_hot (signoff sim, extraction, 2026-12-21), with EN1 rising 1.15, 1.60, 1.65 and 0.85 ns after TRKT. So at every corner the park ends first, TRKT releases the top plates about 2.2 ns later, and EN1 moves the bottom plates last. Row park_lead holds it at 1 ns or more at every corner.
 
 Bias bench slowed by floating bottom plates
    With the unit array, the bias bench (supply ramp with VCM present, then PD release) took 28 minutes at tt instead of about 2. The off units of bits 0 to 3 float in that bench, and while VDDA ramps up from zero their bottom plates forward-bias the wells of their park switches, 60 such nodes in the bench's two copies. The bench now drives the park line high, so the off units sit on VCM, and it runs in about 2 minutes with the same start-up (43.96 against 43.84 ns at tt); the bias row gives 71.9 ns at ss_hot (signoff sim, extraction, 2026-12-21).
@@ -145,6 +204,9 @@ Crossed corners
 ---------------
 
 The crossed target (make crossed, one simulation at a time) ran each block's shortest bench on this version at eight crossings of the specification's ranges on 2026-12-20 from 13:56 to 14:58 UTC: ff at 85 C and 1.14 V with bcs passives, ss at -40 C and 1.26 V with wcs passives, ss with bcs passives and ff with wcs passives at 1.14 V and both -40 C and 85 C, and sf and fs at 27 C (schematic). All 56 runs met the rows that the configuration had at that time. The worst figures were THD of -50.78 dB (ff, wcs, -40 C), comparator resolve times of 0.82 ns and 0.81 ns (ss, bcs, -40 C), a bias start-up of 64.5 ns (ss, bcs, 85 C) and a SAR2 settling error of 0.0013 LSB (ff, wcs, -40 C). The sampling rows were added after that run, and two crossings miss sampling_settle (below). At ff, 85 C and 1.14 V the stage-2 output common mode is 0.616 V, under the 0.65 V of the headroom table, with THD still at -51.7 dB.
+
+MDAC distortion at ff, 85 C and 1.14 V after the re-centring
+   The crossed target was run again for the blocks that changed (mdac_thd, bias, sar2_settle and park_order at the eight crossings, extracted MDAC, 2026-12-21). 30 of 32 runs met their rows, but mdac_thd gave -43.7 dB at ff, 85 C and 1.14 V with bcs passives and -45.3 dB with wcs passives, against -51.7 dB before the re-centring. The larger stage-1 current drops 0.53 V across the loads there, so the stage-1 and stage-2 output common modes fall to 0.61 and 0.60 V. The worst of the other crossings is -50.9 dB (ff, wcs, -40 C). The fix is not built yet, and the case is on the pending list.
 
 SAR1 top plate leaked at ff, 85 C and 1.14 V
    The sampling bench gave a settling error of 0.86 mV at ff, 85 C and 1.14 V (0.97 mV with wcs passives) against the 0.3 mV of the sampling_settle row, while ff_hot at 1.26 V gives 0.026 mV. After the MSB decision at full scale one top plate sits at about 1.18 V, above the 1.14 V supply, and the PMOS top-plate switch, whose gate and n-well are at VDDA, conducts below threshold and drifts the plate by about 53 uV/ns. Scratch runs of the same bench at that crossing (2026-12-21, schematic) showed that the channel conducts: with the switch gates driven to 1.6 V after tracking the error fell to 0.07 mV, while removing the switches' drain and source junctions left it at 0.88 mV. A 24 um by 0.2 um switch gave 0.58 mV and 36 um by 0.3 um gave 0.82 mV, an n-well that follows the higher of VDDA and the plate gave 0.70 mV, and two 32 um switches in series gave 1.67 mV, because their middle node takes charge from the plate. Of these runs only the raised gate met the row, so the fix to try is a gate drive boosted above VDDA while the plates float. It is not built yet and the case is on the pending list.
