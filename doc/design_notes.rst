@@ -129,7 +129,7 @@ Audit counted decisions on empty top plates
    The first version of the audit found 4 wrong comparator 2 decisions in the wake record at ss_cold and in the convert record at tt, with -75 to -141 mV at the inputs. All of them came before the first strobe, when the SAR2 top plates still sat near ground after power-down (0.002 V and 0.077 V at ss_cold), far below comparator 2's input range, and none of them converts a sample. The audit now judges the decisions from the first strobe on and prints how many it left out. On the records of 2026-12-20 (signoff sim of wake at every corner and of convert and calmode at tt, schematic) every judged decision agrees with its input: 163 of comparator 1 and 193 of comparator 2 in each wake record.
 
 Second wake stimulus decided against small inputs
-   A wake record at ss_cold with another frequency and phase than the bench's had one comparator 1 decision against a +2.14 mV input, because the StrongARM kicks the top plates at its clock edge after two large decisions of the same sign. `make audit` therefore also runs a second stimulus (1.37 MHz, 130 degrees) at every corner. On the previous circuit at tt it found 3 wrong comparator 1 decisions (+0.52, -0.56 and -3.80 mV). On this version (extracted MDAC, signoff sim of wake_alt from signoff/extra/audit.toml, 2026-12-21) it found 4, 1, 2 and 1 of 121 judged comparator 1 decisions at tt, ss_cold, ss_hot and ff_hot against inputs of -3.54 to +0.75 mV, and none of comparator 2. The redundancy absorbed them, with largest errors of 0.70, 0.50, 0.61 and 0.50 LSB and SINAD of 58.4, 62.8, 59.6 and 62.9 dB. The top plates must be isolated from the kickback (a preamplifier, which the offset needs anyway, or neutralisation capacitors), which joins the next offset attempt, and the case is on the pending list.
+   A wake record at ss_cold with another frequency and phase than the bench's had one comparator 1 decision against a +2.14 mV input, because the StrongARM kicks the top plates at its clock edge after two large decisions of the same sign. `make audit` therefore also runs a second stimulus (1.37 MHz, 130 degrees) at every corner. On the previous circuit at tt it found 3 wrong comparator 1 decisions (+0.52, -0.56 and -3.80 mV). On this version (extracted MDAC, signoff sim of wake_alt from signoff/extra/audit.toml, 2026-12-21) it found 4, 1, 2 and 1 of 121 judged comparator 1 decisions at tt, ss_cold, ss_hot and ff_hot against inputs of -3.54 to +0.75 mV, and none of comparator 2. The codes of those records stayed within 0.70 LSB of their fitted sine, but because their audit did not pass, their error and SINAD figures do not count as whole-circuit figures. The top plates must be isolated from the kickback (a preamplifier, which the offset needs anyway, or neutralisation capacitors), which joins the next offset attempt, and the case is on the pending list.
 
 Wake-up record below its SINAD at tt and ss_hot
    The wake record gives 53.95 dB at tt and 54.48 dB at ss_hot against the 56 dB of convert_all (schematic, CI run of the previous version). A rerun of the first 760 ns at tt that saved the inner nodes (same deck and codes as the CI record) located the error. D2 follows the SAR2 top plates within 0.56 LSB of a straight line, the MDAC output follows 4.989 times the SAR1 top-plate residue within 0.53 mV from 76 ns on, the SAR1 bottom plates are within 0.5 mV of the input at the end of tracking, and the sampling edges are spaced evenly within 7 ps. Against the sampled input the codes stay within 1 LSB of a straight line from 176 to 626 ns, but miss by -2.7 and -1.5 LSB at 76 and 126 ns and by -1.9 LSB at 676 ns, the samples next to the input's peaks, and the SAR1 top-plate residue carries the same errors (2.4, 1.2 and 1.7 mV). During the first SAR1 trials at full scale the top plates swing from 0.22 V to 1.21 V, above VDDA. Leakage through the PMOS top-plate switches and calibration park switches was suspected, because a 16 um switch conducts 0.27 nA at tt with its top-plate side at 1.2 V (2.3 nA at ss_hot), but the same rerun with the n-wells of those switches at 1.6 V gave the same errors (2.7, 1.4 and 2.0 mV), so leakage of the switches' wells is not the cause. The same 760 ns rerun with every calibration bit set (no off unit, so no floating bottom plate) cut the errors to 1.1, 0.7 and 0.8 mV, and with every bit clear (31 floating units a side) they grew to 5.8, 2.7 and 3.3 mV. The decision audit passed on the original rerun, the raised-well rerun and the all-set rerun, but found two inverted comparator 1 decisions (-2.4 and +2.9 mV at 90.5 and 540.5 ns) in the all-clear rerun, so its figures only show the trend. In that last run the floating bottom plates of bit 4 sat at a mean of 1.35 V just after the release and drifted down to 1.21 V by 750 ns, and they swung up to 1.73 V at the input's peaks. So the off units' bottom plates start above VDDA after the release and ride higher still at the peaks, the park PMOS then conducts from drain to source with its gate at VDDA (raising its well does not stop the channel), charge is lost from the top plates, and the loss fades as the nodes come down over the first microsecond. Why the bottom plates start so high was not examined. The off units are now parked to VCM while the top plates track. The MDAC has a track input (TRK, from the sequencer's TRKT), and each bit's inverter became a NOR of its CAL bit and the buffered track line, so an off unit floats only from the end of tracking and starts every conversion with no charge on it. In a rerun of the first 760 ns at tt with the same codes, the park gates passed 0.45 V about 0.21 ns after TRKT fell, 0.16 ns before EN1 rose, the top-plate residue errors at 76, 126 and 676 ns fell to 1.0, 0.7 and 0.8 mV (the figures of the all-set run), and the audit found no wrong decision. The wake records then gave SINAD of 60.58 dB at tt and 61.03 dB at ss_hot with largest errors of 0.53 and 0.57 LSB (signoff sim of wake, 2026-12-21, schematic). The residue memory after an overloaded frame, which cal_sweep reads from the 15 to 16 gap, fell from -0.38 and -0.59% to -0.03 and -0.01% at ss_hot and ff_hot (cal_sweep, 2026-12-21), so the floating plates had also carried charge from one frame to the next. The off bottom plates of bit 4 still reach 1.29 V at the input's peaks (top plates up to 1.27 V), because they start each conversion about 60 mV above VCM on both sides once the park and top-plate switches have opened.
