@@ -30,7 +30,7 @@ unit:
 
 # cores of each configuration when both run side by side in `make signoff`:
 # thalix holds the whole-circuit records, and its convert bench counts as one
-# job but runs two ngspice processes
+# job but runs three ngspice processes (two half records and the forced codes)
 JOBS_thalix ?= 7
 JOBS_mdac ?= 1
 jobs = $(or $(JOBS_$(basename $(notdir $(1)))),1)

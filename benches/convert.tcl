@@ -21,7 +21,16 @@ source [file join [pwd] benches whole.tcl]
             power_from $first power_to [expr {$first + $count * $frame}]]
         lappend runs [::whole::start $root $header $netlist $options $folder]
     }
-    set logs [::whole::finish $runs]
+
+    # forced codes beside them, changed just after each strobe as the search
+    # does, with the held sample converted again in frames 4 and 5
+    set codes {15 16 0 31 9 22 16 15 15}
+    set hold {0 0 0 0 1 1 0 0 0}
+    set forced [dict create stop [expr {$::whole::first_frame + [llength $codes] * $frame}] \
+        amplitude 0.4 frequency 1.01e6 phase_deg 0 pd_release $::whole::release cal 16 \
+        force [lrepeat [llength $codes] 1] fcode $codes hold $hold]
+    lappend runs [::whole::start $root $header $netlist $forced calmode]
+    set logs [lrange [::whole::finish $runs] 0 1]
 
     set powers {}
     foreach log $logs folder {first second} {
@@ -41,8 +50,17 @@ source [file join [pwd] benches whole.tcl]
         dict incr audit $name $value
     }
 
+    set samples [::measure::sample_codes [::measure::read_wrdata calmode/codes.txt] $vddd]
+    set from [expr {$::whole::first_frame + 6.5 * $::whole::period}]
+    lassign [::measure::forced_mismatches $samples $codes $from $frame] checked wrong
+
     puts $figures
     puts [::whole::audit_lines $audit]
+    puts "calmode_checked = $checked"
+    puts "calmode_mismatches = $wrong"
+    dict for {name value} [::whole::audit_counts $vdd $vddd calmode] {
+        puts "calmode_$name = $value"
+    }
     puts "power_mw = [format %.4f [expr {([lindex $powers 0] + [lindex $powers 1]) / 2.0}]]"
     puts "cal_code = $cal"
 }

@@ -27,7 +27,7 @@ cl3 en1 0 120f
 
 .control
 set num_threads=1
-tran 20p 84n
+tran 1n 84n
 let half = 0.5*v(vddd)[0]
 let gate_off = 0.9*v(vdda)[0]
 

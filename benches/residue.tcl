@@ -85,8 +85,9 @@ proc ::residue::deck {root header netlist frames cal} {
     append deck "xmdac vdda 0 top1p top1n resp resn vbn short park cal0 cal1 cal2 cal3 cal4 vcm mdac\n"
     append deck "xsar2 vdda 0 vref2p vref2n resp resn top2p top2n lo lo lo lo hi lo trk2 sht2 lo cmp2p cmp2n sar2\n"
     append deck "cwtop1p top1p 0 10f\ncwtop1n top1n 0 10f\ncwresp resp 0 10f\ncwresn resn 0 10f\n\n"
-    # a 0.5 ns step limit gave the 0.1 ns gain within 0.002% at about 60% of the cost
-    append deck ".control\nset num_threads=1\noption method=gear reltol=1e-4\ntran 0.1n [format %.4g $stop] 0 0.5n\nlet residue = v(top2p)-v(top2n)\n"
+    # a 0.5 ns step limit gave the 0.1 ns gain within 0.002% at about 60% of the cost,
+    # and the default reltol moves it by at most 0.008% at half the cost again
+    append deck ".control\nset num_threads=1\noption method=gear\ntran 0.1n [format %.4g $stop] 0 0.5n\nlet residue = v(top2p)-v(top2n)\n"
     set index 0
     foreach entry $frames {
         set at [format %.5g [expr {($index * 16 + 15.9) * $period}]]

@@ -115,7 +115,7 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - 21
      - CI took 103.7 minutes on 8 cores, near the 120 minutes that a landing allows, before the model, logic and flow benches exist. One whole-circuit record is the critical path (35 conversions for convert and 33.4 for wake at 100 to 125 s of one core each, behind a trim search), the records started 10.7 minutes in behind the offset samples, and both configurations took every core.
      - blocks
-     - Wake records of 16 samples from 400 ns, fitted at the bench's known frequency with three parameters and a residual over N - 3 degrees of freedom. The convert record runs as two records of 16 coherent samples side by side after one trim search, the second with the sine advanced by 180 degrees, and the bench fails unless their strobe times agree within 10 ps. The whole-circuit rows stand first, so their benches start first, and the two configurations share the cores.
+     - Wake records of 16 samples from 400 ns, fitted at the bench's known frequency with three parameters and a residual over N - 3 degrees of freedom. The convert record runs as two records of 16 coherent samples side by side after one trim search, the second with the sine advanced by 180 degrees, and the bench fails unless their strobe times agree within 10 ps. The whole-circuit rows stand first, so their benches start first, and the two configurations share the cores. On the extracted MDAC a wake record alone takes 56 to 64 minutes, so the other benches were made to fit beside it: the forced-code record runs in the convert bench, the offset samples run the comparator and the MDAC in two small decks, the residue gain runs use the default reltol, and the MDAC's circuit fault runs in the MDAC's configuration.
      - The CI time in the README, each bench's minutes of that run in the design notes, and the comparison of the split and the whole convert record in the design notes.
    * - 22
      - On the extraction the calibration steps were uneven and the range too short (best code 0 with no spare code at tt and ff_hot), because every bit's bottom-plate net carried a fixed 9 to 10 fF of switch, bus and track whatever its unit count.

@@ -56,7 +56,7 @@ Every figure below comes from the CI run of commit 17bef71 on 2026-12-21 (`.ci/r
 | SNDR, 32 coherent samples at 1.875 MHz in two records of 16, -1 dBFS (dB) | at least 56 | 60.65 | | | | convert |
 | SFDR and HD3 of the same record (dB) | | 68.5, -69.1 | | | | convert |
 | active power, all supply, reference and VCM pins (mW) | at most 1.4 | 0.842 | | | | convert |
-| frames with D1 not equal to the forced code | 0 | 0 | | | | calmode |
+| frames with D1 not equal to the forced code | 0 | 0 | | | | convert (forced-code record) |
 | power-down current, clock running (uA) | at most 5 | | | | 2.25 | pd |
 
 The MDAC's own configuration gave the same mdac_thd figures on the same extraction, with DRC clean, LVS matched and an area of 25 358 um2. The sequencer rows were met (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision, a 12.3 ns tracking window and a 50 ns strobe period after an illegal start). The wake codes at tt and ss_hot are the same 16 codes, with calibration codes 17 and 14. The convert record's two halves had strobe times within 1.08 ps. The offset figures at ss_cold and ss_hot are over 29 samples, because one sample at each stopped on a time step at top1p. The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
@@ -84,7 +84,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | folder | contents |
 |---|---|
 | `cells/` | leaf blocks and assemblies |
-| `benches/` | ngspice decks and the Tcl command benches (trim search, whole-circuit runs) |
+| `benches/` | ngspice decks and the Tcl command benches (trim search, whole-circuit runs, offset samples) |
 | `tcl/` | measurement code: ngspice records, codes, sine fit, spectrum, trim search, decision audit, crossed-corner summary |
 | `tests/` | unit tests of the measurement code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the signoff configurations, the locked limits and the pending list; `signoff/extra/` holds the configurations that CI does not run |
