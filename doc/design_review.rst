@@ -46,7 +46,7 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The search changed FCODE at STB, in the middle of the forced SAR1 decisions, so the forced codes became 12 and 19 and the search ran to the end of its range.
      - blocks
      - The sequencer latches FORCE, FCODE, HOLD and CAL in phase 15, so a setting launched at STB k applies to frame k+1 and its D1 returns at STB k+2.
-     - calmode bench (whole circuit with FCODE changed just after each strobe, row calmode); logic_bench once thalix_cal exists.
+     - The forced-code record of the convert bench (whole circuit with FCODE changed just after each strobe, row calmode); logic_bench once thalix_cal exists.
    * - 8
      - The search could not see PD. Released with PD, it counted the first wake-up conversions and settled near mid code with 8% gain error. PD during the search corrupted the trial.
      - blocks

@@ -29,7 +29,7 @@ The output code is DOUT = 32 D1 + D2 - 16, clipped to 0..1023. Circuits are hand
 
 ## Results
 
-Every figure below comes from the CI run of commit 17bef71 on 2026-12-21 (`.ci/run` on a clean clone, `make test`), in which every bench that includes the MDAC simulated its extracted layout and every other block its schematic with estimated wire loads, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). Rows not met are in `signoff/pending` with their figures.
+Every figure below comes from the CI run of commit db0eb03 on 2026-12-21 (`.ci/run` on a clean clone, `make test`), in which every bench that includes the MDAC simulated its extracted layout and every other block its schematic with estimated wire loads, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). Rows not met are in `signoff/pending` with their figures.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -37,19 +37,19 @@ Every figure below comes from the CI run of commit 17bef71 on 2026-12-21 (`.ci/r
 | MDAC settling tau (ns) | at most 4 | 2.44 | 2.96 | 2.44 | 2.03 | mdac_thd |
 | MDAC and bias power (uW) | about 400 | 498 | 300 | 471 | 789 | mdac_thd |
 | calibration step (%) | at most 2 | 1.07 | 1.15 | 1.06 | 0.96 | cal_sweep |
-| best calibration code error (%) | at most 1 | 0.07 | 0.03 | 0.23 | 0.15 | cal_sweep |
+| best calibration code error (%) | at most 1 | 0.07 | 0.03 | 0.23 | 0.16 | cal_sweep |
 | best calibration code | | 17 | 25 | 14 | 7 | cal_sweep |
 | spare calibration codes | at least 2 | 14 | 6 | 14 | 7 | cal_sweep |
 | residue gain at codes 0 and 31 | | 4.61, 3.62 | 4.90, 3.83 | 4.51, 3.52 | 4.25, 3.36 | cal_sweep |
 | residue memory after overload (%) | | 0.00 | -0.01 | -0.04 | 0.01 | cal_sweep |
-| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.2 | 20.5 | 22.8 | 19.2 | offset |
+| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.0 | 20.3 | 23.0 | 19.1 | offset |
 | comparator 1 resolve time, 0.5 mV (ns) | at most 1.2 | 0.50 | 0.82 | 0.73 | 0.37 | comparator |
 | comparator 2 resolve time, 1 mV over 0.60 to 0.85 V (ns) | at most 1.2 | 0.52 | 0.81 | 0.74 | 0.39 | comparator2 |
 | bottom-plate tracking error at 12 ns (mV) | at most 0.3 | 0.005 | 0.019 | 0.014 | 0.003 | sampling |
 | SAR1 DAC settling error at 1.5 ns (mV) | at most 0.3 | 0.049 | 0.118 | 0.142 | 0.026 | sampling |
 | bootstrap gate-source voltage above VDDA (V) | at most 0.1 | 0.021 | 0.026 | 0.026 | 0.021 | sampling |
 | SAR2 top plate when comparator 2 fires, first step (LSB) | at most 0.25 | 0.0004 | 0.0001 | 0.0008 | 0.0008 | sar2_settle |
-| last calibration park gate off before TRKT falls (ns) | at least 1 | 2.49 | 2.26 | 2.23 | 2.66 | park_order |
+| last calibration park gate off before TRKT falls (ns) | at least 1 | 2.48 | 2.24 | 2.21 | 2.64 | park_order |
 | bias start-up (ns) | at most 200 | 43.5 | 62.9 | 71.9 | 37.6 | bias |
 | largest code error, 16 samples from 400 ns after PD release (LSB) | at most 4 | 0.41 | 0.58 | 0.41 | 0.49 | wake |
 | SINAD of the same record, three-parameter fit (dB) | at least 56 | 62.17 | 58.33 | 62.17 | 61.53 | wake |
@@ -59,7 +59,7 @@ Every figure below comes from the CI run of commit 17bef71 on 2026-12-21 (`.ci/r
 | frames with D1 not equal to the forced code | 0 | 0 | | | | convert (forced-code record) |
 | power-down current, clock running (uA) | at most 5 | | | | 2.25 | pd |
 
-The MDAC's own configuration gave the same mdac_thd figures on the same extraction, with DRC clean, LVS matched and an area of 25 358 um2. The sequencer rows were met (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision, a 12.3 ns tracking window and a 50 ns strobe period after an illegal start). The wake codes at tt and ss_hot are the same 16 codes, with calibration codes 17 and 14. The convert record's two halves had strobe times within 1.08 ps. The offset figures at ss_cold and ss_hot are over 29 samples, because one sample at each stopped on a time step at top1p. The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
+The MDAC's own configuration gave the same mdac_thd figures on the same extraction, with DRC clean, LVS matched and an area of 25 358 um2, and it caught both of its planted faults: an open calibration unit in the drawing (lvs) and a shorted degeneration resistor in the schematic and the drawing (mdac_thd of -28.9 to -40.5 dB on the extraction of the patched drawing). The sequencer rows were met (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision, a 12.3 ns tracking window and a 50 ns strobe period after an illegal start). The wake codes at tt and ss_hot are the same 16 codes, with calibration codes 17 and 14. The convert record's two halves had strobe times within 1.08 ps. The offset figure at ss_hot is over 28 samples, because two samples there stopped on a time step at top1p, and signoff therefore prints the row as not measured. The offset bench takes the comparator's trip from a clocked ramp on the comparator alone and the MDAC's input zero from a dc sweep of the same sample. The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The power figure leaves out thalix_cal, which is not built yet.
 
 The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl`. Both configurations simulate its extraction: `signoff/mdac.toml` (kind analog) also checks its DRC and LVS, and every bench of `signoff/thalix.toml` that includes the MDAC simulates the extracted netlist, while the other blocks are schematics with estimated wire loads. In the whole-circuit records thalix_cal is not simulated. Its outputs toward the analog are constant once it has calibrated, so the benches drive CAL from the trim search's code with FORCE and HOLD low, and form DOUT from D1 and D2 themselves.
 
@@ -77,7 +77,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make layout`, `make layout-plot` | draws the MDAC into `build/layout/mdac.gds`, and renders `doc/mdac_layout.png` from it |
 | `make pilot CORNER=tt` | prints the CPU seconds of one whole-circuit conversion |
 
-`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac configuration on one. On commit 17bef71 it took 100.5 minutes (6032 s) on this machine's eight cores, against the 60 minutes that the plan allows before the model, logic and flow benches land, so the bound is not met and stands on the pending list. The wake records end 66 minutes in and the split convert record 50 minutes in. The offset samples cost 52 s each on the extracted MDAC, and calmode, a 9-frame whole-circuit record whose row is the last of the configuration, starts 76 minutes in and runs alone for its last 22 minutes. Each bench's minutes of that run are in the design notes.
+`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac configuration on one. On commit db0eb03 it took 71.7 minutes (4301 s) on this machine's eight cores, against the 60 minutes that the plan allows before the model, logic and flow benches land, so the bound is not met and stands on the pending list. The four wake records are the tail: each is 24.8 conversions of the whole circuit at about 135 s of one core a conversion alone and 150 to 170 s with the cores shared, so they end 71.5 minutes in whatever the other benches cost. The convert bench ends 55 minutes in and the mdac configuration 30 minutes in. Each bench's minutes of that run are in the design notes.
 
 ## Layout of the repository
 
