@@ -28,8 +28,8 @@ rclk clks ck 50
 
 xcmp vdda 0 top1n top1p ck outp outn valid comparator
 
-* with gear a few samples stopped on a time step at the top plate unless the
-* step is held to 0.25 ns
+* gear with the step held to 0.2 ns; without the hold more samples stop on a
+* time step at the top plate, and two at ss_hot still do
 .option method=gear
 .control
 set num_threads=1
