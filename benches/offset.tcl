@@ -86,22 +86,6 @@ echo \"mdac_zero_mv = \$&zero_mv\"
 "
 }
 
-proc ::offset::run {name text} {
-    set channel [open $name.sp w]
-    puts -nonewline $channel $text
-    close $channel
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        error "ngspice failed on $name.sp: [lindex [split $message \n] 0]"
-    }
-    set channel [open $name.log r]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^Error.*$} $log line]} {
-        error "$name.log: $line"
-    }
-    return $log
-}
-
 proc ::offset::figure {log name} {
     if {![regexp -line "^$name = (\\S+)\$" $log line value]} {
         error "no $name in the log"
@@ -112,8 +96,8 @@ proc ::offset::figure {log name} {
 ::whole::main offset {
     lassign [::whole::setup] root header netlist
 
-    set trip [::offset::figure [::offset::run trip [::offset::trip_deck $header $netlist]] comparator_trip_mv]
-    set zero [::offset::figure [::offset::run zero [::offset::zero_deck $header $netlist]] mdac_zero_mv]
+    set trip [::offset::figure [::whole::simulate trip [::offset::trip_deck $header $netlist]] comparator_trip_mv]
+    set zero [::offset::figure [::whole::simulate zero [::offset::zero_deck $header $netlist]] mdac_zero_mv]
     set total [expr {$trip - $zero}]
 
     puts "comparator_trip_mv = [format %.4f $trip]"

@@ -101,16 +101,7 @@ proc ::residue::deck {root header netlist frames cal} {
 
 # runs one deck and returns the residue at the end of every frame, in volts
 proc ::residue::run {root header netlist frames cal name} {
-    set deck [file join [pwd] $name.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [deck $root $header $netlist $frames $cal]
-    close $channel
-    if {[catch {exec ngspice -b $deck > $name.log 2>@1} message]} {
-        error "ngspice failed on $name.sp: [lindex [split $message \n] 0]"
-    }
-    set channel [open $name.log r]
-    set log [read $channel]
-    close $channel
+    set log [::whole::simulate $name [deck $root $header $netlist $frames $cal]]
     set values {}
     foreach {line index value} [regexp -all -inline -line {^residue (\d+) (\S+)$} $log] {
         if {![string is double -strict $value]} {

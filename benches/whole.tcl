@@ -186,6 +186,23 @@ proc ::whole::deck {root header netlist options} {
     return $deck
 }
 
+# one ngspice run in the working folder, waited for; returns its log
+proc ::whole::simulate {name text} {
+    set channel [open $name.sp w]
+    puts -nonewline $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+        error "ngspice failed on $name.sp: [lindex [split $message \n] 0]"
+    }
+    set channel [open $name.log r]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {^Error.*$} $log line]} {
+        error "$name.log: $line"
+    }
+    return $log
+}
+
 # writes the deck into its own folder and starts ngspice there
 proc ::whole::start {root header netlist options folder} {
     file mkdir $folder

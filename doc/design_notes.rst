@@ -82,7 +82,7 @@ Extraction raised the cost of every run with the MDAC
    With the unit array and the drawn MDAC, the pilot bench costs 141.5 s a conversion at tt on the extraction and 132.9 s on the schematic, with eight simulations sharing the eight cores (signoff sim of pilot, 2026-12-21), against 112 to 118 s before. An offset sample takes about 52 s on the extraction against 26 s on the schematic and 17 s with the old array (two samples at tt each), because the 910 coupling capacitors of the extracted MDAC make the matrix of this small deck much denser. KLU did not change it (54 s), and parking the off units saved only 10 s. A residue gain run for cal_sweep takes about 21 s.
 
 CI still over the hour on the extraction
-   A profile of the whole circuit at tt (the wake deck of the CI run of 17bef71 cut to 150 ns, alone on the machine, ngspice rusage) took 405 s for about three conversions. Device evaluation took 91% of it, over 7127 equations, with 4548 time points of which 1061 were rejected and 4.4 Newton iterations a point, so a conversion costs about 135 s of one core alone and about 154 s with eight simulations on the eight cores (the tt wake record of that run, 29 147 time points in 64 minutes). A wake record of 16 samples from 400 ns is 24.8 conversions, so each of the four takes 56 to 64 minutes, and CI cannot end within 60 minutes while those records keep their length, whatever the other benches cost. Three changes to the numerics were tried on a 90 ns record at tt and dropped. A clock with smooth tanh edges of the same 100 ps, which sets no breakpoints, needed 21% fewer accepted points but 37% more iterations and ran 33% longer. An itl4 of 6, 20 or 40 gave the same 12 359 iterations, so no point needs six Newton steps and the rejections come from the truncation error. Edges of 200 ps saved 2% of the iterations. The sequencer's standard cells hold 1386 of the circuit's 1770 transistors and are required at transistor level.
+   A profile of the whole circuit at tt (the wake deck of the CI run of 17bef71, extracted MDAC, cut to 150 ns and run by hand alone on the machine, ngspice rusage) took 405 s for about three conversions. Device evaluation took 91% of it, over 7127 equations, with 4548 time points of which 1061 were rejected and 4.4 Newton iterations a point, so a conversion costs about 135 s of one core alone and about 154 s with eight simulations on the eight cores (the tt wake record of that run, 29 147 time points in 64 minutes). A wake record of 16 samples from 400 ns is 24.8 conversions, so each of the four takes 56 to 64 minutes, and CI cannot end within 60 minutes while those records keep their length, whatever the other benches cost. Three changes to the numerics were tried by hand on the same deck cut to 90 ns and dropped. A clock with smooth tanh edges of the same 100 ps, which sets no breakpoints, needed 21% fewer accepted points but 37% more iterations and ran 33% longer. An itl4 of 6, 20 or 40 gave the same 12 359 iterations, so no point needs six Newton steps and the rejections come from the truncation error. Edges of 200 ps saved 2% of the iterations. The sequencer's standard cells hold 1386 of the circuit's 1770 transistors and are required at transistor level.
 
    The other benches were made cheaper so that they run beside the wake records. The residue gain runs use the default reltol, which moved every gain of the four corners' calibration sweeps by at most 0.008% (ss_cold) and moved the step and best-code errors by at most 0.005 percentage points with the same best codes, at about half the cost (12.8 against 23.7 s at tt, code 16). The offset samples run the comparator and the MDAC in two small decks (see the offset notes), about 10 s a sample instead of 52 s. The forced-code record of calmode runs in the convert bench beside the two half records, instead of starting last and running alone. The park_order bench takes the default time step instead of 20 ps, which gives 2.481 against 2.489 ns at tt in half the time. The MDAC's degeneration fault runs in the MDAC's own configuration, which ends well before the thalix configuration, instead of after the thalix spec check. In the CI run of commit db0eb03 the runs added up to about 580 core-minutes and the run took 71.7 minutes, with the wake records as its tail (bench minutes above). A shorter CI needs either wake records of fewer conversions or a cheaper conversion, because the four records alone hold four cores for about an hour.
 
@@ -162,7 +162,7 @@ Offset samples stopped on a time step
    With the comparator's internal wire estimates in place, 4 of the 120 offset samples (2 at ss_cold, 1 at ss_hot, 1 at ff_hot) stopped on 'timestep too small' at the top-plate node under the trapezoidal default, and the row could not be judged. The offset deck now integrates with gear, and three of the four then run. Sample 20 at ss_cold still stopped at 317 ns. Later the ramp was shortened from 500 to 250 ns so that the 120 samples take less of the CI run, and then one sample each at ss_cold, ss_hot and ff_hot stopped at top1p. With the time step held to 0.25 ns every one of the 120 samples runs, at about 20 s a sample against 33 s for the 500 ns ramp, and the row is measured at every corner (offset bench, 30 samples a corner, 2026-12-20, schematic). When the MDAC gained its park gates, sample 10 at ss_cold stopped again at 120 ns at top1p, although the gates sit at fixed levels in this bench. With the step held to 0.2 ns all 120 samples ran again and gave the same figures within 0.1 mV (offset bench, 30 samples a corner, 2026-12-21, schematic). On the extracted MDAC with the unit array, sample 19 at ss_cold and sample 13 at ss_hot stopped on a time step at top1p again (CI run of 17bef71), so those corners are judged on 29 samples.
 
 Offset samples split into a trip deck and a zero deck
-   On the extracted MDAC an offset sample took about 52 s, and the 120 samples cost 96 core-minutes of the CI run of 17bef71. The bench now runs two decks for each sample, both with the sample's mismatch. The comparator alone decides on the clocked ramp with the 1.3 pF top-plate estimate and 50 fF for the MDAC inputs, and its trip is read on the top plates at the clock edge of the first decision that goes the other way, because the plates lag the ramp by about 0.16 mV. The MDAC's input zero comes from a dc sweep with the comparator in reset, since in the ramp deck the MDAC output trailed the plates by a further 0.3 mV or so (its 2.4 ns time constant on a ramp of 0.12 mV/ns). The zero deck places the comparator first, as the trip deck does, so both decks draw the comparator's mismatch alike and the MDAC's after it. A sample takes about 10 s. On two samples of that CI run the trip moved from -1.48 to -1.69 mV (tt, sample 1) and from 6.80 to 6.25 mV (ss_cold, sample 5), and the zero from 0.54 to -0.01 mV and from -5.31 to -5.92 mV. At ss_cold all 30 samples run and give 20.34 mV at 3 sigma, against 20.5 mV over 29 samples before (signoff sim of the offset bench, extraction, 2026-12-21). In the CI run of db0eb03 the 120 samples took 22 core-minutes. Samples 13 and 29 at ss_hot stopped on a time step at top1p in the trip deck, with the comparator alone on the plates, so the stop does not come from the MDAC.
+   On the extracted MDAC an offset sample took about 52 s, and the 120 samples cost 96 core-minutes of the CI run of 17bef71. The bench now runs two decks for each sample, both with the sample's mismatch. The comparator alone decides on the clocked ramp with the 1.3 pF top-plate estimate and 50 fF for the MDAC inputs, and its trip is read on the top plates at the clock edge of the first decision that goes the other way, because the plates lag the ramp by about 0.16 mV. The MDAC's input zero comes from a dc sweep with the comparator in reset, since in the ramp deck the MDAC output trailed the plates by a further 0.3 mV or so (its 2.4 ns time constant on a ramp of 0.12 mV/ns). The zero deck places the comparator first, as the trip deck does, so both decks draw the comparator's mismatch alike and the MDAC's after it. A sample takes about 10 s. Run by hand on the netlists and mismatch seeds of two samples of that CI run (extracted MDAC), the new bench moved the trip from -1.48 to -1.69 mV (tt, sample 1) and from 6.80 to 6.25 mV (ss_cold, sample 5), and the zero from 0.54 to -0.01 mV and from -5.31 to -5.92 mV. At ss_cold all 30 samples run and give 20.34 mV at 3 sigma, against 20.5 mV over 29 samples before (signoff sim of the offset bench, extraction, 2026-12-21). In the CI run of db0eb03 the 120 samples took 22 core-minutes. Samples 13 and 29 at ss_hot stopped on a time step at top1p in the trip deck, with the comparator alone on the plates, so the stop does not come from the MDAC.
 
 Static preamplifier moved the top-plate attenuation
    A second attempt put a static preamplifier ahead of the StrongARM (NMOS pair of 24 um by 0.75 um a side, 12 kohm rppd loads, three bias units on VBN, so it draws nothing in power-down) and shrank the StrongARM pair to 8 um by 0.2 um with 0.2 um latch devices. The stage-1 MDAC pair grew to 13 um by 2.5 um (32.5 um2, W/L 5.2) and the stage-2 tails became separate instances. The offset bench then gave 10.46, 10.56, 11.17 and 10.79 mV at 3 sigma at tt, ss_cold, ss_hot and ff_hot (30 samples, schematic), with comparator trip sigmas of 2.0 to 2.3 mV and MDAC zero sigmas of 2.4 to 2.7 mV, against the 9 mV design target. Two faults kept it out of the circuit. The preamplifier and the larger pair add about 310 fF to each SAR1 top plate, which lowers k from 0.84 to about 0.70 at mid code, so at tt the residue gain reached only 3.86 even at calibration code 0 (cal_sweep at tt, stopped after code 18). The sampling bench with VBN biased showed the top plates creeping by about 8 mV with a 3 ns time constant after the MSB step at ss_hot. The likely cause, not yet confirmed by a run, is the drain swing of the fully steered preamplifier pair coupling into the top plate through its gate-drain capacitance. Larger MDAC pairs at the same W/L stop near 2.2 mV, because the stage-2 pair (35 um by 0.13 um) adds about 2.1 mV at the input through the kit's fixed length spread, and a stage-1 W/L of 6.2 reached 2.0 mV but gave -47.4 dB THD at ss_cold. The next attempt needs the MDAC gain re-centred for the lower k, a preamplifier whose outputs are clamped or shorted in reset, and a longer stage-2 pair.

@@ -77,7 +77,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make layout`, `make layout-plot` | draws the MDAC into `build/layout/mdac.gds`, and renders `doc/mdac_layout.png` from it |
 | `make pilot CORNER=tt` | prints the CPU seconds of one whole-circuit conversion |
 
-`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac configuration on one. On commit db0eb03 it took 71.7 minutes (4301 s) on this machine's eight cores, against the 60 minutes that the plan allows before the model, logic and flow benches land, so the bound is not met and stands on the pending list. The four wake records are the tail: each is 24.8 conversions of the whole circuit at about 135 s of one core a conversion alone and 150 to 170 s with the cores shared, so they end 71.5 minutes in whatever the other benches cost. The convert bench ends 55 minutes in and the mdac configuration 30 minutes in. Each bench's minutes of that run are in the design notes.
+`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac configuration on one. On commit db0eb03 it took 71.7 minutes (4301 s) on this machine's eight cores, against the 60 minutes that the plan allows before the model, logic and flow benches land, so the bound is not met and stands on the pending list. The four wake records are the tail: each is 24.8 conversions of the whole circuit at about 135 s of one core a conversion alone (a profile run on the extracted MDAC, in the design notes) and 150 to 170 s with the cores shared in CI, so they end 71.5 minutes in whatever the other benches cost. The convert bench ends 55 minutes in and the mdac configuration 30 minutes in. Each bench's minutes of that run are in the design notes.
 
 ## Layout of the repository
 
