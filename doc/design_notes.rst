@@ -73,7 +73,7 @@ Bench minutes of the CI run
         - 64.5
         - 20
 
-   The mdac configuration ran on its one core beside them and ended 30.4 minutes in (DRC 5.2 minutes, the four mdac_thd runs 14.6 minutes, the two faults 15.8 minutes). With the forced-code record inside convert, ten simulations shared the eight cores for the first half hour, so a wake conversion cost about 170 s against 154 s in the run before, and the wake records are the whole run's tail. About 580 core-minutes were simulated in 71.7 minutes, which keeps the eight cores busy for all but the last seven minutes.
+   The mdac configuration ran on its one core beside them and ended 30.4 minutes in (DRC 5.2 minutes, the four mdac_thd runs 14.6 minutes, the two faults 15.8 minutes). With the forced-code record inside convert, ten simulations shared the eight cores for the first half hour, so a wake conversion cost about 170 s against 154 s in the run before, and the wake records are the whole run's tail. About 580 core-minutes were simulated in 71.7 minutes, which keeps the eight cores busy for all but the last seven minutes. The CI run of commit 071a537, which only joins two copies of the single-deck ngspice call into one helper, took 69.0 minutes with the same figures, its wake records ending at 68.8 minutes and convert at 53.5.
 
 Split convert record against the whole record
    On the circuit of the previous version at tt (signoff sim of the convert bench, one core a process, 2026-12-21), the split record and the 35-conversion record gave the same 32 codes, 62.95 dB SNDR, 67.04 dB SFDR and -108.93 dB HD3, both with calibration code 13 and no wrong decision. The strobe times of the two split records agreed within 2.93 ps, and they matched the whole record's samples 0 to 15 and 16 to 31 within 0.10 ps. The power was 0.7683 mW (0.7700 and 0.7665 mW for the two records) against 0.7680 mW. The split record took 37.0 minutes (a 79 s trim search, then 2129 and 2076 s side by side) and the whole record 66.9 minutes. The new wake bench on the same circuit at tt gave a largest error of 0.484 LSB and 62.07 dB SINAD over its 16 samples, with no wrong decision, in 49.8 minutes.

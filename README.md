@@ -29,7 +29,7 @@ The output code is DOUT = 32 D1 + D2 - 16, clipped to 0..1023. Circuits are hand
 
 ## Results
 
-Every figure below comes from the CI run of commit db0eb03 on 2026-12-21 (`.ci/run` on a clean clone, `make test`), in which every bench that includes the MDAC simulated its extracted layout and every other block its schematic with estimated wire loads, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). Rows not met are in `signoff/pending` with their figures.
+Every figure below comes from the CI runs of commits db0eb03 and 071a537 on 2026-12-21, which gave the same figures (`.ci/run` on a clean clone, `make test`), in which every bench that includes the MDAC simulated its extracted layout and every other block its schematic with estimated wire loads, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). Rows not met are in `signoff/pending` with their figures.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make layout`, `make layout-plot` | draws the MDAC into `build/layout/mdac.gds`, and renders `doc/mdac_layout.png` from it |
 | `make pilot CORNER=tt` | prints the CPU seconds of one whole-circuit conversion |
 
-`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac configuration on one. On commit db0eb03 it took 71.7 minutes (4301 s) on this machine's eight cores, against the 60 minutes that the plan allows before the model, logic and flow benches land, so the bound is not met and stands on the pending list. The four wake records are the tail: each is 24.8 conversions of the whole circuit at about 135 s of one core a conversion alone (a profile run on the extracted MDAC, in the design notes) and 150 to 170 s with the cores shared in CI, so they end 71.5 minutes in whatever the other benches cost. The convert bench ends 55 minutes in and the mdac configuration 30 minutes in. Each bench's minutes of that run are in the design notes.
+`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac configuration on one. On commit 071a537, the last run, it took 69.0 minutes (4140 s) on this machine's eight cores (71.7 minutes on db0eb03), against the 60 minutes that the plan allows before the model, logic and flow benches land, so the bound is not met and stands on the pending list. The four wake records are the tail: each is 24.8 conversions of the whole circuit at about 135 s of one core a conversion alone (a profile run on the extracted MDAC, in the design notes) and 150 to 170 s with the cores shared in CI, so they end 68.8 minutes in whatever the other benches cost. The convert bench ends 54 minutes in and the mdac configuration about 30 minutes in. Each bench's minutes of the run of db0eb03 are in the design notes.
 
 ## Layout of the repository
 
