@@ -61,6 +61,11 @@ source [file join [pwd] benches whole.tcl]
     dict for {name value} [::whole::audit_counts $vdd $vddd calmode] {
         puts "calmode_$name = $value"
     }
-    puts "power_mw = [format %.4f [expr {([lindex $powers 0] + [lindex $powers 1]) / 2.0}]]"
+    set core [expr {([lindex $powers 0] + [lindex $powers 1]) / 2.0}]
+    set calibration [::whole::calibration_power $header $netlist $vddd first/codes.txt $first \
+        [expr {$first + $frame}]]
+    puts "power_core_mw = [format %.4f $core]"
+    puts "power_thalix_cal_mw = [format %.4f $calibration]"
+    puts "power_mw = [format %.4f [expr {$core + $calibration}]]"
     puts "cal_code = $cal"
 }

@@ -86,22 +86,18 @@ echo \"mdac_zero_mv = \$&zero_mv\"
 "
 }
 
-proc ::offset::figure {log name} {
-    if {![regexp -line "^$name = (\\S+)\$" $log line value]} {
-        error "no $name in the log"
+# the offset bench itself, unless another bench sources the decks above
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    ::whole::main offset {
+        lassign [::whole::setup] root header netlist
+
+        set trip [::whole::figure [::whole::simulate trip [::offset::trip_deck $header $netlist]] comparator_trip_mv]
+        set zero [::whole::figure [::whole::simulate zero [::offset::zero_deck $header $netlist]] mdac_zero_mv]
+        set total [expr {$trip - $zero}]
+
+        puts "comparator_trip_mv = [format %.4f $trip]"
+        puts "mdac_zero_mv = [format %.4f $zero]"
+        puts "total_mv = [format %.4f $total]"
+        puts "target_margin_mv = [format %.4f [expr {9 - abs($total)}]]"
     }
-    return [::measure::check_number $value $name]
-}
-
-::whole::main offset {
-    lassign [::whole::setup] root header netlist
-
-    set trip [::offset::figure [::whole::simulate trip [::offset::trip_deck $header $netlist]] comparator_trip_mv]
-    set zero [::offset::figure [::whole::simulate zero [::offset::zero_deck $header $netlist]] mdac_zero_mv]
-    set total [expr {$trip - $zero}]
-
-    puts "comparator_trip_mv = [format %.4f $trip]"
-    puts "mdac_zero_mv = [format %.4f $zero]"
-    puts "total_mv = [format %.4f $total]"
-    puts "target_margin_mv = [format %.4f [expr {9 - abs($total)}]]"
 }

@@ -23,11 +23,16 @@ vclk clks 0 pulse(0 {vddd} 1n 100p 100p 1.4625n 3.125n)
 rclk clks clk 50
 vpd pds 0 {vddd}
 rpd pds pd 500
-vlo lo 0 0
+* thalix_cal is reset once, then keeps its code through power-down
+vrst rsts 0 pwl(0 0 5n 0 5.1n {vddd})
+rrst rsts rst_n 500
 
 xadc vdda 0 vddd 0 vinp vinn vcm vref1p vref1n vref2p vref2n clk pd
-+ lo lo lo lo lo lo lo lo lo lo lo lo
++ cal0 cal1 cal2 cal3 cal4 force fcode0 fcode1 fcode2 fcode3 fcode4 hold
 + d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 stb thalix
+xcal vddd 0 stb rst_n pd d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5
++ cal0 cal1 cal2 cal3 cal4 force fcode0 fcode1 fcode2 fcode3 fcode4 hold
++ cal_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 thalix_cal
 
 .control
 set num_threads=1

@@ -186,6 +186,14 @@ proc ::whole::deck {root header netlist options} {
     return $deck
 }
 
+# a figure that a deck echoed as "name = number"
+proc ::whole::figure {log name} {
+    if {![regexp -line "^$name = (\\S+)\$" $log line value]} {
+        error "no $name in the log"
+    }
+    return [::measure::check_number $value $name]
+}
+
 # one ngspice run in the working folder, waited for; returns its log
 proc ::whole::simulate {name text} {
     set channel [open $name.sp w]
@@ -313,6 +321,55 @@ proc ::whole::audit_lines {counts} {
         lappend lines "$name = $count"
     }
     return [join $lines \n]
+}
+
+# a logic line of a record from start on as a pwl source starting at 0, with
+# 100 ps edges at its crossings
+proc ::whole::replay {data name vddd start} {
+    set times [::measure::column $data time]
+    set values [::measure::column $data v($name)]
+    set index [lsearch -sorted -real -bisect $times $start]
+    set level [expr {[lindex $values [expr {max($index, 0)}]] > $vddd / 2 ? 1 : 0}]
+    set points "0 [level $level]"
+    foreach at [::measure::crossings $times $values [expr {$vddd / 2}]] {
+        if {$at <= $start} {
+            continue
+        }
+        set at [expr {$at - $start}]
+        append points " [format %.5g $at] [level $level]"
+        set level [expr {!$level}]
+        append points " [format %.5g [expr {$at + 100e-12}]] [level $level]"
+    }
+    return "pwl($points)"
+}
+
+# thalix_cal's gate netlist replays the strobe and codes of a record from one
+# frame before the window on, released from reset at the start, so it is still
+# counting the strobes that it ignores, which toggles more than the calibrated
+# state. a gate-level frame costs about 40 s of one core, so the window is short.
+# returns the average power in mW over the window
+proc ::whole::calibration_power {header netlist vddd record from to} {
+    variable outputs
+    variable period
+    set start [expr {$from - 16 * $period}]
+    set data [::measure::read_wrdata $record]
+    set deck "thalix_cal power\n.include $header\n.include $netlist\n\nvddd vddd 0 {vddd}\nvpd pd 0 0\n"
+    append deck "vrst rsts 0 pwl(0 0 5n 0 5.1n {vddd})\nrrst rsts rst_n 500\n"
+    foreach name $outputs {
+        append deck "v$name ${name}_s 0 [replay $data $name $vddd $start]\nr$name ${name}_s $name 500\n"
+    }
+    append deck "\nxcal vddd 0 stb rst_n pd d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5\n"
+    append deck "+ cal0 cal1 cal2 cal3 cal4 force fcode0 fcode1 fcode2 fcode3 fcode4 hold\n"
+    append deck "+ cal_done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 thalix_cal\n"
+    append deck "\n.control\nset num_threads=1\nsave i(vddd)\n"
+    append deck "tran 0.1n [format %.5g [expr {$to - $start}]]\n"
+    append deck "meas tran current avg i(vddd) from=[format %.5g [expr {$from - $start}]] to=[format %.5g [expr {$to - $start}]]\n"
+    append deck "let power_mw = -current*$vddd*1e3\necho \"calibration_power_mw = \$&power_mw\"\n.endc\n.end\n"
+    set log [simulate calibration_power $deck]
+    if {![regexp -line {^calibration_power_mw = (\S+)$} $log -> power]} {
+        error "calibration_power.log has no power figure"
+    }
+    return [::measure::check_number $power "thalix_cal power"]
 }
 
 proc ::whole::audit {vdd vddd {folder .}} {

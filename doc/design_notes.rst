@@ -203,6 +203,33 @@ Park line against the release of the top plates
 Bias bench slowed by floating bottom plates
    With the unit array, the bias bench (supply ramp with VCM present, then PD release) took 28 minutes at tt instead of about 2. The off units of bits 0 to 3 float in that bench, and while VDDA ramps up from zero their bottom plates forward-bias the wells of their park switches, 60 such nodes in the bench's two copies. The bench now drives the park line high, so the off units sit on VCM, and it runs in about 2 minutes with the same start-up (43.96 against 43.84 ns at tt); the bias row gives 71.9 ns at ss_hot (signoff sim, extraction, 2026-12-21).
 
+Model and calibration logic
+---------------------------
+
+Search stopped 2.5% off a gain of 4
+   With the binary search of the plan alone, the model's search error (the search run again with an offset at the SAR2 input swept in 8 steps across one SAR2 code, noise estimate on) was 1.52, 1.41, 2.51 and 0.56% at tt, ss_cold, ss_hot and ff_hot, against the 1.6% that the datasheet states (model bench, signoff sim, extracted MDAC, 2026-12-21). Over 30 mismatch draws at ss_hot it reached 3.26%. The gap of two quantized codes reads exactly 32 for any gain within up to 3.1% of 4 when the residues sit near the middle of their SAR2 code steps, and with about 0.1 SAR2 LSB of noise at SAR2 neither more samples a trial nor the existing noise can interpolate. The band of gains that read 32 is centred on 4, because the two residues move apart symmetrically as the gain rises. The search therefore continues after its binary part: from the trial of bit 0 on, CAL walks up one code a trial across the codes whose summed gap reads exactly 256, counting them in the bit index, and ends in the middle of them. That took one more flop (35 of 35) and 73 more cells (288). The search error is now 1.00, 0.60, 0.72 and 1.20%, and the searched codes moved from 13, 21, 11 and 5 to 14, 21, 11 and 5 (same bench and date). A search now takes the 5 trials of the binary part and one more for each code of the walk, 18 strobes a trial.
+
+Model over 30 mismatch draws
+   `make model-draws` runs the model bench at ss_hot for 30 mismatch samples (transistor mismatch in every deck, and the model's own SAR1 draw seeded by the sample). With the walk in the search, 28 of the 30 ran and gave SNDR from 56.72 to 58.95 dB (mean 58.36) and a search error from 0.38 to 1.32% (mean 0.81), against 55.84 to 58.89 dB and up to 3.26% with the binary search alone (2026-12-21, extracted MDAC). The draw at 56.72 dB has a comparator 1 offset of 14.6 mV against an MDAC zero of -0.8 mV, near the limit of the SAR1 redundancy, which the offset row shows too. Samples 13 and 29 stopped on a time step at top1p in the comparator trip deck, as in the offset bench, so the target fails, and its failure is recorded here.
+
+Comparator noise read as half a volt
+   The first comparator estimate took .noise at the balanced evaluation point, with the clock high and the latch at mid rail, and gave 0.54 V. There the input pair sits in triode under the regenerating latch. It was then taken from the cell's own input pair and tail with the drains held at VDDA, the state at the start of integration, but read at 1 to 3 MHz, where the pair's flicker noise gave 8.8 nV/Hz^0.5 and 0.85 mV for comparator 1. The density is now read at 1 GHz, above the flicker corner (2.3 nV/Hz^0.5), over a bandwidth of 1/(2t) with t = 54 ps at tt, the time the drains take to fall by 0.4 V, which gives 0.22 mV at the top plates (hand run of the noise decks on the CI netlist of 071a537, tt).
+
+Sampled noise grew with the integration band
+   The top-plate noise of the sampling deck, integrated to 1 THz, came to 275 uV at the input at tt, against about 100 uV for kT/C of the whole top plate. Integrated to 0.3, 1, 10 and 100 GHz it gave 65, 89, 149 and 200 uV at the top plates, because the bottom-plate switches and references add wideband noise through the small parasitic capacitances. The frozen charge is kT/C whatever the resistances, while a decision sees the wideband part through the comparator's integration window. The deck now integrates to the bandwidth of comparator 1's window (9.3 GHz at tt), 186 uV at the input, which bounds the sampled noise from above, and the model and datasheet say so.
+
+Gate-level power run too long for CI
+   thalix_cal's gate netlist driven by 16 frames of the convert record cost 677 s of one core at tt (about 40 s a frame, 0.0300 mW). The convert bench now runs it from one frame before a one-frame window, released from reset at the start of the run so that its wait counter toggles, and 0.0283 mW over two frames and the window of one frame agree with the long run within 6% (hand runs on the record of the CI run of 071a537 at tt).
+
+D2 cleared just after the strobe
+   The sequencer clears D2 about 1.5 ns after STB rises, so a sum fed straight from D2 would have to settle in that time. thalix_cal registers D2 at STB first (six flops), which adds a strobe to the read-back, so a trial lasts 18 strobes. DOUT is formed from D1 and D2 without a register and must be captured at the rising edge of STB.
+
+Icarus read the absolute value of an int as unsigned
+   The first logic bench failed 15 of its DOUT checks with the output one code from the expected value, inside the 3-code tolerance. Icarus 13 returned $abs(-1) of an int as 4294967295. The bench uses its own magnitude function on reals.
+
+Residue run stopped on a time step in a fault copy
+   In a copy with the SAR2 unit fault applied, the model bench's transistor gain at code 5 stopped at ff_hot on 'timestep too small' at node vinp at 12.76 ns, the sampling edge (signoff sim on the fault copy, 2026-12-21). The same run on the clean circuit, and the fault copy at tt, completed. The planted faults of the model and the logic are therefore judged at tt in signoff/model.toml, which also keeps them from running after the whole-circuit records of signoff/thalix.toml.
+
 Crossed corners
 ---------------
 

@@ -46,17 +46,17 @@ The architecture was reviewed before design work by reviewers who had only the r
      - The search changed FCODE at STB, in the middle of the forced SAR1 decisions, so the forced codes became 12 and 19 and the search ran to the end of its range.
      - blocks
      - The sequencer latches FORCE, FCODE, HOLD and CAL in phase 15, so a setting launched at STB k applies to frame k+1 and its D1 returns at STB k+2.
-     - The forced-code record of the convert bench (whole circuit with FCODE changed just after each strobe, row calmode); logic_bench once thalix_cal exists.
+     - The forced-code record of the convert bench (whole circuit with FCODE changed just after each strobe, row calmode), and logic_bench, whose model follows this timing.
    * - 8
      - The search could not see PD. Released with PD, it counted the first wake-up conversions and settled near mid code with 8% gain error. PD during the search corrupted the trial.
      - blocks
      - PD goes to thalix_cal, aborts the current trial and keeps decided bits. The CAL register is never reset by PD, RST_N is synchronised to STB, 16 strobes are ignored after each release, and CAL_DONE is an output.
-     - Not built yet: thalix_cal and its logic_bench and logic_reset rows are on the pending list.
+     - logic_bench (RST_N released with PD high, PD in the middle of a trial) and logic_reset.
    * - 9
      - The 15 to 16 step uses every SAR1 capacitor, so with 16 fF units the search sets the gain 1.2% (one sigma) off the average step, and SNDR falls to 55.3 dB at two sigma.
      - risk
      - SAR1 units of 40 fF (sigma about 0.2%), with the carry mismatch and DAC INL carried in the noise budget.
-     - Not built yet: the model's 30-draw mismatch target is on the pending list with the model.
+     - `make model-draws` (the model bench over 30 mismatch samples at ss_hot), recorded in the design notes.
    * - 10
      - A whole-circuit run scaled from a published SAR run costs about 65 CPU minutes a corner, beyond the CI budget.
      - blocks
@@ -81,12 +81,12 @@ The architecture was reviewed before design work by reviewers who had only the r
      - PD stops STB, the only clock of the search, so a search that samples or synchronises PD never sees it. The old trial resumes with wake-up conversions in its average.
      - blocks
      - PD must reset the trial state of thalix_cal asynchronously (counts, sum, FORCE, HOLD and the 16-strobe wait) but not CAL or the bit index, and its bench must stop STB while PD is high.
-     - Not built yet: on the pending list with thalix_cal.
+     - logic_bench: PD in the middle of a trial with STB stopped while PD is high, the decided bits and CAL kept.
    * - 15
      - The power row leaves out thalix_cal, which is clocked by STB and forms DOUT in every conversion, so a core at 1.38 mW passes while the macro draws about 1.43 mW.
      - blocks
      - Once thalix_cal is synthesised, its active power from a short gate-level run at tt, driven by the convert run's codes, is added to convert.power_mw.
-     - Not built yet: on the pending list with thalix_cal.
+     - The convert bench runs thalix_cal's gate netlist on the strobe and codes of its first record and adds its power to power_mw (row power).
    * - 16
      - SAR1 decisions came out wrong in the whole circuit although the top plates were right: 3 of 20 at tt and 7 of 45 at ff_hot, with up to 29.6 mV at the top plates. At the trapezoidal default ngspice stepped 64 ps through a regeneration of about 20 ps and inverted the latch, which gave the 35.8 dB of the first convert record.
      - blocks
@@ -145,13 +145,13 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - 27
      - The search averages eight conversions of one held sample, which averages noise but not quantization, so the stated search resolution holds only with enough noise at SAR2. A noiseless model with zero offsets shows the search as exact.
      - risk
-     - The model sweeps the offset across one SAR2 LSB with its .noise estimate and prints the search's gain error, and the datasheet states what it shows.
-     - Not built yet: on the pending list with the model.
+     - The model sweeps the offset across one SAR2 LSB with its .noise estimate and prints the search's gain error, and the datasheet states what it shows. The model showed the binary search alone stopping 2.5% high at ss_hot, so the search now also walks across the band of codes whose gap reads exactly 32 and ends in its middle.
+     - Row search_error of the project's configuration (model bench at every corner, at most 1.6%), the datasheet's calibration section, and the 30-draw target recorded in the design notes.
    * - 28
      - thalix_cal at transistor level inside the whole-circuit records would cost about as much as the sequencer again.
      - risk
-     - In the whole-circuit records the outputs of thalix_cal toward the analog are constant once calibrated, so the benches' sources stand in for them and the benches form DOUT. Its gate netlist is to run in the pd bench and in a short gate-level power run.
-     - Not built yet: on the pending list with thalix_cal.
+     - In the whole-circuit records the outputs of thalix_cal toward the analog are constant once calibrated, so the benches' sources stand in for them and the benches form DOUT. Its gate netlist runs in the pd bench and in a short gate-level power run inside the convert bench.
+     - pd_current and power with thalix_cal's gate netlist included; calmode on the transistors and the logic bench around the model for its timing.
    * - 29
      - In a wake record at ss_cold with another input frequency and phase, comparator 1 decided one of 163 decisions against a +2.14 mV input, because the StrongARM kicks the top plates at its clock edge after two large decisions of the same sign.
      - risk

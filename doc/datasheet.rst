@@ -1,0 +1,279 @@
+Thalix datasheet
+================
+
+Thalix is a 10-bit, 20 MS/s pipelined-SAR ADC hard macro in IHP SG13G2, built from 1.2 V sg13_lv devices for the low-IF receiver of a duty-cycled 2.4 GHz radio. A 5-bit SAR samples the input on the bottom plates of its capacitor DAC. Its residue, attenuated on the top plates by a calibration capacitor array, is amplified by an open-loop resistive MDAC with a residue gain of 4 and converted by a 6-bit SAR while the first SAR takes the next sample. The logic block thalix_cal searches the calibration code after reset, keeps it through power-down and forms the output code.
+
+The macro converts from a 320 MHz clock, 16 clock periods a sample. It has no feedback amplifier and one self-biased block, a constant-gm bias with a start-up leg. Power-down stops the internal clock with the external clock still running, and the converter delivers correct codes for every sample taken 400 ns or later after PD falls.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDDA, VSSA
+     - supply
+     - 1.2 V analog supply
+   * - VDDD, VSSD
+     - supply
+     - 1.2 V supply of the sequencer and thalix_cal
+   * - VINP, VINN
+     - input
+     - 1.2 Vpp differential full scale, common mode 0.8 V
+   * - VCM
+     - input
+     - 0.8 V top-plate common mode
+   * - VREF1P, VREF1N
+     - input
+     - 1.1 V and 0.5 V for the first SAR
+   * - VREF2P, VREF2N
+     - input
+     - 1.1 V and 0.5 V for the second SAR, on their own pins
+   * - CLK
+     - input
+     - 320 MHz master clock
+   * - PD
+     - input
+     - power-down, high is off, asynchronous
+   * - RST_N
+     - input
+     - reset of thalix_cal, low is reset, released synchronously to STB
+   * - DOUT[9:0]
+     - output
+     - output code, valid at the rising edge of STB
+   * - CAL_DONE
+     - output
+     - high once the search has set CAL
+   * - D1[4:0], D2[5:0], STB
+     - output
+     - raw codes of one sample, valid at the rising edge of STB (20 MHz)
+
+Between thalix_cal and the converter core run CAL[4:0], FORCE, FCODE[4:0] and HOLD. The core latches them through phase 15 of each conversion for the next one.
+
+Timing
+------
+
+Each 50 ns conversion has 16 phases of one CLK period each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phases
+     - first SAR
+     - MDAC
+     - second SAR
+   * - 0 to 3
+     - bottom plates track the input, top plates on VCM until the falling edge of phase 3
+     - outputs shorted
+     - bits 5 to 2 of the previous sample
+   * - 4 to 8
+     - decisions at the falling edges of phases 4 to 8
+     - outputs shorted
+     - bits 1 and 0, D2 latched, STB rises at phase 6
+   * - 9 to 15
+     - residue held, D1 to its holding register at phase 9
+     - residue settles from zero for 21 ns
+     - tracks the MDAC output until the falling edge of phase 15
+
+The codes of a sample appear at the second rising edge of STB after the sample is taken, 57.8 ns after the sampling edge. DOUT = 32 D1 + D2 - 16, clipped to 0 to 1023, is formed by thalix_cal from D1 and D2 without a register, so it must be captured at the rising edge of STB like D1 and D2. A calibration setting that thalix_cal launches at STB k applies to the conversion that starts after it and returns its D2 at STB k + 2.
+
+Calibration
+-----------
+
+The residue gain is the MDAC's gain times the top-plate attenuation k, which falls as CAL rises because each calibration unit that is switched on loads the top plates. The array is 5 bits of identical unit cells, each a 14.9 fF MIM capacitor with its own park switch, and one code step changes the residue gain by about 1%. Over the corners the gain of code 0 lies between 4.25 and 4.90 and that of code 31 between 3.36 and 3.83 (figure below), so every corner reaches 4 with spare codes on both sides.
+
+thalix_cal starts the search when RST_N and PD are both released, with the input held at its common mode, and first ignores 16 strobes so that no wake-up conversion counts. A trial converts one sample with the first SAR forced to 15 and converts the same sample again forced to 16, and it sums the difference of the two D2 codes, the gap, over 8 such pairs. A gain of 4 gives a gap of 32. A binary search over CAL[4:0] keeps each trial bit while the summed gap is over 256. CAL then walks up one code a trial across the codes whose summed gap reads exactly 256, and ends in the middle of them, after which CAL_DONE rises and FORCE and HOLD stay low. CAL changes only between trials. PD during the search clears the trial in progress and the 16-strobe wait, and keeps CAL and the search position. RST_N resets CAL to 16.
+
+The gap of two quantized codes is uncertain by one code, 3.1% of gain, so the search resolution is +-1.6%. Averaging conversions of a held sample removes noise but not this quantization. When the offsets place both residues near the middle of their SAR2 code steps and the noise at SAR2 is small, a binary search alone reads a gap of exactly 32 for any gain within about 3% of 4, and the model showed it stopping 2.5% high at ss_hot. The band of codes that read 32 is centred on gain 4, so the walk to its middle recovers the lost resolution. The model runs the search again with an offset at the SAR2 input swept in 8 steps across one SAR2 code, with its noise estimate on, and the largest gain error that the search leaves is 1.00, 0.60, 0.72 and 1.20% at tt, ss_cold, ss_hot and ff_hot, within the stated +-1.6%. The 15 to 16 step uses every first-SAR capacitor, so their mismatch moves the result as well. The model's fixed mismatch draw has a carry error of -2.1% (about 2.6 sigma), which is why it settles on codes 14, 21, 11 and 5 while the transistor trim search, which has no mismatch, picks 17, 25, 14 and 7.
+
+In the whole-circuit records thalix_cal is not simulated at transistor level. Once it has calibrated its outputs toward the core are constant (CAL, with FORCE and HOLD low), so the benches drive CAL from a trim search on the transistor residue path and form DOUT from D1 and D2 themselves. The search's timing against the sequencer is shown by the forced-code record of the convert bench on the transistors (D1 equal to the forced code in every frame) and by the logic bench around the model.
+
+Power-down and wake-up
+----------------------
+
+PD high stops the internal clock at its first gate, resets the counter and the release synchroniser, opens the sampling switches, turns the bias and the MDAC off and parks every DAC bottom plate on a reference. The external clock may keep running, and thalix_cal keeps its code on VDDD. After PD falls the counter starts at phase 0 after two clock edges, the bias starts within 72 ns at every corner, and the samples taken from 400 ns on are within 0.58 LSB of a fitted sine (figure below).
+
+Performance
+-----------
+
+Each figure names its run and whether it comes from the model, the schematic or the extracted layout. The MDAC, with its calibration array, is simulated from its extracted layout wherever it appears, and the other blocks are schematics with estimated wire loads. The whole-circuit figures count because the decision audit of both comparators passed on every record. The CI run of commit 071a537 (2026-12-21) is the last whose transistor figures are reported here, and the circuits have not changed since, except that thalix_cal's gate netlist has joined the power and power-down figures. The model figures come from `signoff sim` of the model bench at each corner on 2026-12-21 (extracted MDAC, nominal models, model seed 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - source
+   * - SNDR at 2 MHz, -1 dBFS, 8192 samples, searched code (dB)
+     - at least 56
+     - 57.54
+     - 57.06
+     - 57.35
+     - 56.94
+     - model
+   * - SFDR of the same record (dB)
+     - at least 70 (stretch)
+     - 69.01
+     - 68.39
+     - 68.70
+     - 68.47
+     - model
+   * - SNDR at 9.7 MHz, -1 dBFS (dB)
+     - at least 56 (stretch)
+     - 57.44
+     - 57.00
+     - 57.44
+     - 57.01
+     - model
+   * - model residue gain against the transistors, same code (%)
+     - at most 1
+     - 0.29
+     - 0.13
+     - 0.17
+     - 0.01
+     - model and extracted
+   * - largest gain error left by the search (%)
+     - at most 1.6
+     - 1.00
+     - 0.60
+     - 0.72
+     - 1.20
+     - model
+   * - largest code error from 400 ns after PD release (LSB)
+     - at most 4
+     - 0.41
+     - 0.58
+     - 0.41
+     - 0.49
+     - extracted, CI 071a537
+   * - SINAD of the same record (dB)
+     - at least 56
+     - 62.17
+     - 58.33
+     - 62.17
+     - 61.53
+     - extracted, CI 071a537
+   * - SNDR, 32 coherent samples at 1.875 MHz (dB)
+     - at least 56
+     - 60.65
+     -
+     -
+     -
+     - extracted, CI 071a537
+   * - active power, every supply, reference and VCM pin (mW)
+     - at most 1.4
+     - 0.871
+     -
+     -
+     -
+     - extracted, CI 071a537 (0.842), and thalix_cal's gate netlist (0.028)
+   * - power-down current, clock running (uA)
+     - at most 5
+     -
+     -
+     -
+     - 4.10
+     - extracted, signoff sim of pd with thalix_cal
+   * - bias start-up (ns)
+     - at most 200
+     - 43.5
+     - 62.9
+     - 71.9
+     - 37.6
+     - extracted, CI 071a537
+   * - MDAC THD, +-37.5 mV at 2 MHz (dB)
+     - at most -48
+     - -58.2
+     - -50.0
+     - -59.5
+     - -54.0
+     - extracted, CI 071a537
+   * - calibration step (%)
+     - at most 2
+     - 1.07
+     - 1.15
+     - 1.06
+     - 0.96
+     - extracted, CI 071a537
+   * - best calibration code and its gain error (%)
+     - at most 1
+     - 17, 0.07
+     - 25, 0.03
+     - 14, 0.23
+     - 7, 0.16
+     - extracted, CI 071a537
+   * - first-stage offset at the SAR1 top plates, 3 sigma of 30 samples (mV)
+     - +-12
+     - 20.0
+     - 20.3
+     - 23.0
+     - 19.1
+     - extracted, CI 071a537, not met
+
+The offsets are untrimmed. The first-stage offset misses its limit: comparator 1 has 5.2 to 6.5 mV sigma and the MDAC input 2.9 to 3.2 mV, and the SAR1 redundancy of k times 18.75 mV absorbs a combined offset only up to about 15 mV. Over 28 mismatch draws of the model at ss_hot (`make model-draws`, 2026-12-21) SNDR lay between 56.72 and 58.95 dB, the lowest with 15.4 mV of combined offset, and the search error between 0.38 and 1.32%. Two further draws stopped on a time step in the comparator deck. At ss_hot two of the 30 offset samples stop on a time step, so that corner's figure is over 28 samples. Three attempts at the offset are described in the design notes. Further open items, among them the MDAC distortion and a top-plate leak at ff, 85 C and 1.14 V and the kickback of comparator 1, are on the pending list of the repository.
+
+thalix_cal has 35 flip-flops. Routed by the kit's OpenROAD flow it has no routing, DRC or antenna violation, 0.93 ns of setup slack at the slow corner and 0.12 ns of hold slack at the fast corner with a 5% derate (flow bench, 2026-12-21). Its gate netlist draws 0.028 mW at tt in a gate-level run driven by the codes and strobe of the convert record, with the search still counting the strobes that it ignores.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the model's noise is an estimate from .noise. Each term is the integrated output noise at an operating point that stands for the phase in which the noise is sampled: the SAR1 top plates on VCM with the bottom plates on the references (integrated to the bandwidth of comparator 1's integration window, which includes wideband noise of the bottom-plate switches and so bounds the sampled kT/C from above), the MDAC with its SAR2 load tracking, and each comparator's input pair and tail at the start of its integration phase over a bandwidth of 1/(2t), where t is the time its drains take to fall by 0.4 V. The latch's own noise is left out. Referred to the input, the estimates are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - noise, input-referred rms (uV)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - SAR1 sampling
+     - 186
+     - 161
+     - 208
+     - 211
+   * - comparator 1 (absorbed by the redundancy)
+     - 294
+     - 245
+     - 328
+     - 347
+   * - MDAC
+     - 126
+     - 110
+     - 126
+     - 141
+   * - comparator 2
+     - 73
+     - 57
+     - 84
+     - 91
+
+The quantization noise of 10 bits is 338 uV rms.
+
+Plots
+-----
+
+Each plot is drawn by `make plots` from the run folders named below.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the model at ff_hot, the corner of the lowest SNDR, 2 MHz at -1 dBFS with the searched code (model bench, signoff sim, 2026-12-21).
+
+.. figure:: wake_codes.png
+
+   Wake-up codes from 400 ns after PD release against the fitted sine at every corner (wake bench, extracted MDAC, CI run of 071a537). The codes at tt and ss_hot are the same.
+
+.. figure:: cal_gain.png
+
+   Residue gain against the calibration code at every corner (cal_sweep bench, extracted MDAC, CI run of 071a537).
+
+.. figure:: mdac_layout.png
+
+   Layout of the MDAC with its calibration array (`make layout-plot`).

@@ -1,0 +1,5 @@
+module broken;
+    initial begin
+        $display("answer = 42")
+    end
+endmodule
