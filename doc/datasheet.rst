@@ -3,7 +3,7 @@ Thalix datasheet
 
 Thalix is a 10-bit, 20 MS/s pipelined-SAR ADC hard macro in IHP SG13G2, built from 1.2 V sg13_lv devices for the low-IF receiver of a duty-cycled 2.4 GHz radio. A 5-bit SAR samples the input on the bottom plates of its capacitor DAC. Its residue, attenuated on the top plates by a calibration capacitor array, is amplified by an open-loop resistive MDAC with a residue gain of 4 and converted by a 6-bit SAR while the first SAR takes the next sample. The logic block thalix_cal searches the calibration code after reset, keeps it through power-down and forms the output code.
 
-The macro converts from a 320 MHz clock, 16 clock periods a sample. It has no feedback amplifier and one self-biased block, a constant-gm bias with a start-up leg. Power-down stops the internal clock with the external clock still running, and the converter delivers correct codes for every sample taken 400 ns or later after PD falls.
+The macro converts from a 320 MHz clock, 16 clock periods a sample. It has no feedback amplifier and one self-biased block, a constant-gm bias with a start-up leg. Power-down stops the internal clock while the external clock keeps running, and the samples taken from 400 ns after PD falls are converted within 0.6 LSB of a fitted sine at every corner.
 
 Ports
 -----
@@ -99,7 +99,7 @@ PD high stops the internal clock at its first gate, resets the counter and the r
 Performance
 -----------
 
-Each figure names its run and whether it comes from the model, the schematic or the extracted layout. The MDAC, with its calibration array, is simulated from its extracted layout wherever it appears, and the other blocks are schematics with estimated wire loads. The whole-circuit figures count because the decision audit of both comparators passed on every record. The CI run of commit 071a537 (2026-12-21) is the last whose transistor figures are reported here, and the circuits have not changed since, except that thalix_cal's gate netlist has joined the power and power-down figures. The model figures come from `signoff sim` of the model bench at each corner on 2026-12-21 (extracted MDAC, nominal models, model seed 1).
+Each figure names its run and whether it comes from the model, the schematic or the extracted layout. The MDAC, with its calibration array, is simulated from its extracted layout wherever it appears, and the other blocks are schematics with estimated wire loads. The whole-circuit figures count because the decision audit of both comparators passed on every record. Every figure comes from the CI run of commit acd6349 (from 22:39 UTC on 2026-12-21, `.ci/run` on a clean clone), whose transistor figures equal those of the two CI runs before it. The model runs with nominal transistor models and seed 1 for its own mismatch draws.
 
 .. list-table::
    :header-rows: 1
@@ -152,79 +152,79 @@ Each figure names its run and whether it comes from the model, the schematic or 
      - 0.58
      - 0.41
      - 0.49
-     - extracted, CI 071a537
+     - extracted
    * - SINAD of the same record (dB)
      - at least 56
      - 62.17
      - 58.33
      - 62.17
      - 61.53
-     - extracted, CI 071a537
+     - extracted
    * - SNDR, 32 coherent samples at 1.875 MHz (dB)
      - at least 56
      - 60.65
      -
      -
      -
-     - extracted, CI 071a537
+     - extracted
    * - active power, every supply, reference and VCM pin (mW)
      - at most 1.4
      - 0.871
      -
      -
      -
-     - extracted, CI 071a537 (0.842), and thalix_cal's gate netlist (0.028)
+     - extracted (0.842), and thalix_cal's gate netlist (0.028)
    * - power-down current, clock running (uA)
      - at most 5
      -
      -
      -
      - 4.10
-     - extracted, signoff sim of pd with thalix_cal
+     - extracted, with thalix_cal's gate netlist
    * - bias start-up (ns)
      - at most 200
      - 43.5
      - 62.9
      - 71.9
      - 37.6
-     - extracted, CI 071a537
+     - extracted
    * - MDAC THD, +-37.5 mV at 2 MHz (dB)
      - at most -48
      - -58.2
      - -50.0
      - -59.5
      - -54.0
-     - extracted, CI 071a537
+     - extracted
    * - calibration step (%)
      - at most 2
      - 1.07
      - 1.15
      - 1.06
      - 0.96
-     - extracted, CI 071a537
+     - extracted
    * - best calibration code and its gain error (%)
      - at most 1
      - 17, 0.07
      - 25, 0.03
      - 14, 0.23
      - 7, 0.16
-     - extracted, CI 071a537
+     - extracted
    * - first-stage offset at the SAR1 top plates, 3 sigma of 30 samples (mV)
      - +-12
      - 20.0
      - 20.3
      - 23.0
      - 19.1
-     - extracted, CI 071a537, not met
+     - extracted, not met
 
 The offsets are untrimmed. The first-stage offset misses its limit: comparator 1 has 5.2 to 6.5 mV sigma and the MDAC input 2.9 to 3.2 mV, and the SAR1 redundancy of k times 18.75 mV absorbs a combined offset only up to about 15 mV. Over 28 mismatch draws of the model at ss_hot (`make model-draws`, 2026-12-21) SNDR lay between 56.72 and 58.95 dB, the lowest with 15.4 mV of combined offset, and the search error between 0.38 and 1.32%. Two further draws stopped on a time step in the comparator deck. At ss_hot two of the 30 offset samples stop on a time step, so that corner's figure is over 28 samples. Three attempts at the offset are described in the design notes. Further open items, among them the MDAC distortion and a top-plate leak at ff, 85 C and 1.14 V and the kickback of comparator 1, are on the pending list of the repository.
 
-thalix_cal has 35 flip-flops. Routed by the kit's OpenROAD flow it has no routing, DRC or antenna violation, 0.93 ns of setup slack at the slow corner and 0.12 ns of hold slack at the fast corner with a 5% derate (flow bench, 2026-12-21). Its gate netlist draws 0.028 mW at tt in a gate-level run driven by the codes and strobe of the convert record, with the search still counting the strobes that it ignores.
+thalix_cal has 35 flip-flops. Routed by the kit's OpenROAD flow it has no routing, DRC or antenna violation, 0.93 ns of setup slack at the slow corner and 0.12 ns of hold slack at the fast corner with a 5% derate (flow bench of the same run). Its gate netlist draws 0.028 mW at tt in a gate-level run driven by the codes and strobe of the convert record, with the search still counting the strobes that it ignores.
 
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the model's noise is an estimate from .noise. Each term is the integrated output noise at an operating point that stands for the phase in which the noise is sampled: the SAR1 top plates on VCM with the bottom plates on the references (integrated to the bandwidth of comparator 1's integration window, which includes wideband noise of the bottom-plate switches and so bounds the sampled kT/C from above), the MDAC with its SAR2 load tracking, and each comparator's input pair and tail at the start of its integration phase over a bandwidth of 1/(2t), where t is the time its drains take to fall by 0.4 V. The latch's own noise is left out. Referred to the input, the estimates are:
+ngspice has no periodic noise analysis and its devices are silent in transient, so the model's noise is an estimate from .noise. Each term is the integrated output noise at an operating point that stands for the phase in which the noise is sampled: the SAR1 top plates on VCM with the bottom plates on the references (integrated to the bandwidth of comparator 1's integration window, which includes wideband noise of the bottom-plate switches and so bounds the sampled kT/C from above), the MDAC with its SAR2 load tracking, and each comparator's input pair and tail at the start of its integration phase over a bandwidth of 1/(2t), where t is the time its drains take to fall by 0.4 V. The latch's own noise is left out. Referred to the input, the estimates of the model bench in the CI run of acd6349 are:
 
 .. list-table::
    :header-rows: 1
@@ -260,19 +260,19 @@ The quantization noise of 10 bits is 338 uV rms.
 Plots
 -----
 
-Each plot is drawn by `make plots` from the run folders named below.
+Each plot is drawn by `make plots` from the run folders of the CI run named below.
 
 .. figure:: model_spectrum.png
 
-   Spectrum of the model at ff_hot, the corner of the lowest SNDR, 2 MHz at -1 dBFS with the searched code (model bench, signoff sim, 2026-12-21).
+   Spectrum of the model at ff_hot, the corner of the lowest SNDR, 2 MHz at -1 dBFS with the searched code (model bench, CI run of acd6349).
 
 .. figure:: wake_codes.png
 
-   Wake-up codes from 400 ns after PD release against the fitted sine at every corner (wake bench, extracted MDAC, CI run of 071a537). The codes at tt and ss_hot are the same.
+   Wake-up codes from 400 ns after PD release against the fitted sine at every corner (wake bench, extracted MDAC, CI run of acd6349). The codes at tt and ss_hot are the same.
 
 .. figure:: cal_gain.png
 
-   Residue gain against the calibration code at every corner (cal_sweep bench, extracted MDAC, CI run of 071a537).
+   Residue gain against the calibration code at every corner (cal_sweep bench, extracted MDAC, CI run of acd6349).
 
 .. figure:: mdac_layout.png
 

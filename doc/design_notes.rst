@@ -86,6 +86,47 @@ CI still over the hour on the extraction
 
    The other benches were made cheaper so that they run beside the wake records. The residue gain runs use the default reltol, which moved every gain of the four corners' calibration sweeps by at most 0.008% (ss_cold) and moved the step and best-code errors by at most 0.005 percentage points with the same best codes, at about half the cost (12.8 against 23.7 s at tt, code 16). The offset samples run the comparator and the MDAC in two small decks (see the offset notes), about 10 s a sample instead of 52 s. The forced-code record of calmode runs in the convert bench beside the two half records, instead of starting last and running alone. The park_order bench takes the default time step instead of 20 ps, which gives 2.481 against 2.489 ns at tt in half the time. The MDAC's degeneration fault runs in the MDAC's own configuration, which ends well before the thalix configuration, instead of after the thalix spec check. In the CI run of commit db0eb03 the runs added up to about 580 core-minutes and the run took 71.7 minutes, with the wake records as its tail (bench minutes above). A shorter CI needs either wake records of fewer conversions or a cheaper conversion, because the four records alone hold four cores for about an hour.
 
+CI over its bound once the model, logic and flow ran
+   The CI run of commit acd6349 (clean clone, eight cores, from 22:39 UTC on 2026-12-21) took 81.7 minutes, against 69.0 minutes for 071a537 and the 75 minutes allowed once the model, logic and flow benches run. Every row but offset was met. The wake records again were the tail, but with the model bench, the flow, the logic bench, thalix_cal's gate-level power run and a third configuration sharing the cores, they ended 72.8 (ss_hot) to 81.3 minutes in instead of 68.8, at 170 to 190 s a conversion against 135 s alone. The small benches of the project's own rows, which start last, ended 78.3 minutes in. The times below are minutes from the start of the signoff runs, read from the run folders' file times.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - start
+        - end
+        - core-minutes
+      * - wake (4 runs)
+        - 0.0
+        - 81.3
+        - 311
+      * - convert (three records and the gate-level power run)
+        - 0.0
+        - 56.8
+        - about 150
+      * - mdac_thd, cal_sweep, offset
+        - 0.0
+        - 36.1
+        - 72
+      * - pd, bias
+        - 36.0
+        - 44.4
+        - 17
+      * - model (4 runs), logic, flow
+        - 44.2
+        - 56.2
+        - 18.5
+      * - sequencer, sequencer_start, park_order
+        - 50.9
+        - 68.0
+        - 35
+      * - comparator, comparator2, sampling, sar2_settle
+        - 64.8
+        - 78.3
+        - 40
+
+   The model configuration (model and logic at tt with two planted faults) ended 9.6 minutes in and the mdac configuration 28.3 minutes in, each on one core. The cores were busy for the whole run, so the 75 minutes need less work beside the records or cheaper records, and neither the wake records nor the convert record were changed here. The row ci-time on the pending list holds the figure.
+
 Front end
 ---------
 

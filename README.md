@@ -32,7 +32,7 @@ The output code is DOUT = 32 D1 + D2 - 16, clipped to 0..1023. Circuits are hand
 
 ## Results
 
-Every figure below comes from the CI runs of commits db0eb03 and 071a537 on 2026-12-21, which gave the same figures (`.ci/run` on a clean clone, `make test`), in which every bench that includes the MDAC simulated its extracted layout and every other block its schematic with estimated wire loads, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). Rows not met are in `signoff/pending` with their figures.
+Every figure below comes from the CI run of commit acd6349 from 22:39 UTC on 2026-12-21 (`.ci/run` on a clean clone, `make test`), which gave the same transistor figures as the runs of db0eb03 and 071a537 before it. In it every bench that includes the MDAC simulated its extracted layout and every other block its schematic with estimated wire loads, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). Rows not met are in `signoff/pending` with their figures.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -58,11 +58,11 @@ Every figure below comes from the CI runs of commits db0eb03 and 071a537 on 2026
 | SINAD of the same record, three-parameter fit (dB) | at least 56 | 62.17 | 58.33 | 62.17 | 61.53 | wake |
 | SNDR, 32 coherent samples at 1.875 MHz in two records of 16, -1 dBFS (dB) | at least 56 | 60.65 | | | | convert |
 | SFDR and HD3 of the same record (dB) | | 68.5, -69.1 | | | | convert |
-| active power, all supply, reference and VCM pins, with thalix_cal (mW) | at most 1.4 | 0.871 | | | | convert (0.842 of it in CI 071a537, thalix_cal 0.028 in a hand run) |
+| active power, all supply, reference and VCM pins, with thalix_cal (mW) | at most 1.4 | 0.871 | | | | convert (core 0.842, thalix_cal 0.028) |
 | frames with D1 not equal to the forced code | 0 | 0 | | | | convert (forced-code record) |
-| power-down current, clock running, with thalix_cal (uA) | at most 5 | | | | 4.10 | pd (hand run) |
+| power-down current, clock running, with thalix_cal (uA) | at most 5 | | | | 4.10 | pd |
 
-The model and logic figures below come from `signoff sim` of their benches at each corner on 2026-12-21 (extracted MDAC, nominal models, model seed 1), and so do the power-down current and thalix_cal's power above, which were not in that CI run.
+The model, logic and flow figures of the same run follow (extracted MDAC, nominal models, model seed 1 for the model's own draws).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make model-draws` | runs the model bench over 30 mismatch samples at ss_hot and writes the spread of SNDR and search error to `build/model_draws.txt` |
 | `make plots RUN=... MODEL=...` | draws the datasheet's plots from a signoff run folder and a model bench run |
 
-`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac configuration on one. On commit 071a537, the last run, it took 69.0 minutes (4140 s) on this machine's eight cores (71.7 minutes on db0eb03), against the 60 minutes that the plan allows before the model, logic and flow benches land, so the bound is not met and stands on the pending list. The four wake records are the tail: each is 24.8 conversions of the whole circuit at about 135 s of one core a conversion alone (a profile run on the extracted MDAC, in the design notes) and 150 to 170 s with the cores shared in CI, so they end 68.8 minutes in whatever the other benches cost. The convert bench ends 54 minutes in and the mdac configuration about 30 minutes in. Each bench's minutes of the run of db0eb03 are in the design notes.
+`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac and model configurations on one each, side by side. On commit acd6349, the last run, it took 81.7 minutes (4900 s) on this machine's eight cores, against 69.0 minutes on 071a537 before the model, logic and flow benches, so it misses the 75 minutes that this work allows for them and stands on the pending list. It stays within the 100 minutes of the plan and the 120 minutes that a landing allows. The four wake records are the tail: each is 24.8 conversions of the whole circuit at about 135 s of one core a conversion alone (a profile run on the extracted MDAC, in the design notes), and with more runs sharing the cores they took 170 to 190 s a conversion and ended 72.8 to 81.3 minutes in, against 68.8 minutes before. The convert bench ended 56.8 minutes in, the model configuration 9.6 minutes in and the mdac configuration 28.3 minutes in. Each bench's minutes of that run are in the design notes.
 
 ## Layout of the repository
 
