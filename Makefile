@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: convert
 
 # typical conversion: SNDR, power and the calibration code at tt
-convert:
+convert: build/layout/mdac.gds
 	$(SIGNOFF) sim signoff/thalix.toml convert --corner $(CORNER)
 
 test: unit layout signoff
@@ -19,6 +19,11 @@ layout:
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mdac.tcl \
 		< /dev/null > build/layout/mdac.log 2>&1
 	@test -f build/layout/mdac.gds || { tail -n 20 build/layout/mdac.log; exit 1; }
+
+# benches of the thalix configuration simulate the drawn mdac, so each target
+# that runs one draws it first when the drawing is missing or older than its script
+build/layout/mdac.gds: layout/mdac.tcl
+	$(MAKE) layout
 
 # the layout picture of the documentation
 layout-plot: layout
@@ -53,11 +58,11 @@ signoff:
 	exit $$status
 
 # one bench at one corner while designing, e.g. make sim BENCH=mdac_thd CORNER=ss_hot
-sim:
+sim: build/layout/mdac.gds
 	$(SIGNOFF) sim signoff/thalix.toml $(BENCH) --corner $(CORNER)
 
 # cost of four conversions of the whole circuit, e.g. make pilot CORNER=ss_cold
-pilot:
+pilot: build/layout/mdac.gds
 	$(SIGNOFF) sim signoff/extra/pilot.toml pilot --corner $(CORNER)
 
 # decision audit of both comparators on the whole-circuit records (wake at
@@ -65,7 +70,7 @@ pilot:
 # missing or not met fails. the second wake stimulus runs at every corner too,
 # and its figures are recorded but not judged
 AUDIT_JOBS ?= 7
-audit:
+audit: build/layout/mdac.gds
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/extra/audit.toml wake convert wake_alt -j $(AUDIT_JOBS) --out build/audit > build/audit.txt 2>&1; \
 	{ echo "second wake stimulus:"; grep '^wake_alt ' build/audit.txt || echo "no wake_alt runs"; } >> build/audit.txt; \
@@ -81,9 +86,9 @@ clean:
 # each block's shortest bench at the crossed corners of signoff/extra/crossed.toml,
 # outside CI, one run folder each; the summary keeps signoff's row verdicts
 CROSSED_JOBS ?= 2
-CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/extra/crossed.toml)
+CROSSED_CORNERS := ff_hot_low $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/extra/crossed.toml)
 CROSSED_BENCHES := sampling comparator comparator2 mdac_thd bias sequencer sar2_settle
-crossed:
+crossed: build/layout/mdac.gds
 	@mkdir -p build/crossed
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$corner $$bench; done; done | \
 		xargs -P $(CROSSED_JOBS) -n 2 sh -c '$(SIGNOFF) sim signoff/extra/crossed.toml $$1 --corner $$0 -j 1 \
@@ -105,20 +110,37 @@ flow:
 
 .PHONY: model-draws
 
-# the model over 30 mismatch draws at ss_hot, outside CI. build/model_draws.txt
-# holds the least, mean and greatest sndr and search error of the draws that
-# ran, and the target fails unless all 30 printed both
-model-draws:
+# the model over 30 mismatch draws at ss_hot, outside CI. each draw also records
+# the 2 MHz tone with the calibration code held at every code within four of the
+# searched one. build/model_draws.txt lists each draw's searched and best code
+# with their sndr and the loss between them, the largest loss, and the least,
+# mean and greatest sndr and search error; the target fails unless all 30 draws
+# printed every figure
+model-draws: build/layout/mdac.gds
 	@mkdir -p build
-	-$(SIGNOFF) sim signoff/thalix.toml model --corner ss_hot --samples 30 -j 3 --out build/model_draws > build/model_draws.log 2>&1
+	-MODEL_CODE_SPAN=4 $(SIGNOFF) sim signoff/thalix.toml model --corner ss_hot --samples 30 -j 3 --out build/model_draws > build/model_draws.log 2>&1
+	@for draw in $$(seq 1 30); do \
+		log=build/model_draws/spec/model/ss_hot_sample_$$draw/command.log; \
+		if [ -f $$log ]; then awk -v draw=$$draw ' \
+			$$2 == "=" { value[$$1] = $$3 } \
+			END { if (("cal_code" in value) && ("sndr_db" in value) && ("best_code" in value) && ("sndr_best_db" in value) && ("sndr_loss_db" in value)) \
+					printf "draw %d: searched code %d at %.2f dB, best code %d at %.2f dB, loss %.2f dB\n", \
+						draw, value["cal_code"], value["sndr_db"], value["best_code"], value["sndr_best_db"], value["sndr_loss_db"]; \
+				else printf "draw %d: not printed\n", draw }' $$log; \
+		else echo "draw $$draw: not printed"; fi; \
+	done > build/model_draws.txt
+	@largest=$$(awk '$$(NF - 2) == "loss" { n++; if (n == 1 || $$(NF - 1) > high) { high = $$(NF - 1); draw = $$2; sub(":", "", draw) } } \
+		END { if (n == 0) print "largest loss: no draw printed it"; else printf "largest loss over %d of 30 draws: %.2f dB, draw %s\n", n, high, draw }' \
+		build/model_draws.txt); echo "$$largest" >> build/model_draws.txt
 	@for name in sndr_db search_error_pct; do \
 		cat build/model_draws/spec/model/ss_hot_sample_*/command.log 2>/dev/null | awk -v name=$$name ' \
 			$$1 == name && $$2 == "=" { n++; sum += $$3; if (n == 1 || $$3 < low) low = $$3; if (n == 1 || $$3 > high) high = $$3 } \
 			END { if (n == 0) printf "%s: no draw printed it\n", name; \
 				else printf "%s over %d of 30 draws: least %.3f, mean %.3f, greatest %.3f\n", name, n, low, sum / n, high }'; \
-	done > build/model_draws.txt
+	done >> build/model_draws.txt
 	@cat build/model_draws.txt
-	@test "$$(grep -c ' over 30 of 30 draws' build/model_draws.txt)" -eq 2
+	@test "$$(grep -c '^draw [0-9]*: searched code' build/model_draws.txt)" -eq 30
+	@test "$$(grep -c ' over 30 of 30 draws' build/model_draws.txt)" -eq 3
 
 .PHONY: plots
 

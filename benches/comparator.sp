@@ -2,23 +2,39 @@ comparator resolve time at 0.5 mV
 
 .param period=3.125n
 .param step=0.5m
+.param start=7n
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
+* zero level
+vpd pd 0 0
+vcm cmsource 0 0.8
+rcm cmsource vcm 100
+
+* zero as in a conversion, with its dummy decision two periods before the
+* first one, and ending one period before it
+vaz azsource 0 pwl(0 {vddd} {start-period} {vddd} {start-period+100p} 0)
+raz azsource az 100
+
 * clock through a standard-cell buffer
-vclk clkdrive 0 pulse(0 {vddd} 1n 100p 100p {period/2-100p} {period})
+vdummy clkdrive clkrun pulse(0 {vddd} {start-2*period} 100p 100p {period/2-100p} 1)
+vclk clkrun 0 pulse(0 {vddd} {start} 100p 100p {period/2-100p} {period})
 rclk clkdrive clkin 50
 xclkbuf clk clkin vddd 0 sg13g2_buf_4
 
 * input sign flips in every reset phase
-vinp sourcep 0 pwl(0 {0.8+step/2} 3.344n {0.8+step/2} 3.444n {0.8-step/2}
-+ 6.469n {0.8-step/2} 6.569n {0.8+step/2} 9.594n {0.8+step/2} 9.694n {0.8-step/2}
-+ 12.72n {0.8-step/2} 12.82n {0.8+step/2})
-vinn sourcen 0 pwl(0 {0.8-step/2} 3.344n {0.8-step/2} 3.444n {0.8+step/2}
-+ 6.469n {0.8+step/2} 6.569n {0.8-step/2} 9.594n {0.8-step/2} 9.694n {0.8+step/2}
-+ 12.72n {0.8+step/2} 12.82n {0.8-step/2})
+vinp sourcep 0 pwl(0 {0.8+step/2}
++ {start+0.7*period} {0.8+step/2} {start+0.7*period+100p} {0.8-step/2}
++ {start+1.7*period} {0.8-step/2} {start+1.7*period+100p} {0.8+step/2}
++ {start+2.7*period} {0.8+step/2} {start+2.7*period+100p} {0.8-step/2}
++ {start+3.7*period} {0.8-step/2} {start+3.7*period+100p} {0.8+step/2})
+vinn sourcen 0 pwl(0 {0.8-step/2}
++ {start+0.7*period} {0.8-step/2} {start+0.7*period+100p} {0.8+step/2}
++ {start+1.7*period} {0.8+step/2} {start+1.7*period+100p} {0.8-step/2}
++ {start+2.7*period} {0.8-step/2} {start+2.7*period+100p} {0.8+step/2}
++ {start+3.7*period} {0.8+step/2} {start+3.7*period+100p} {0.8-step/2})
 rinp sourcep inp 300
 rinn sourcen inn 300
 
@@ -26,7 +42,7 @@ rinn sourcen inn 300
 cinp inp 0 1.5p
 cinn inn 0 1.5p
 
-xdut vdda 0 inp inn clk outp outn valid comparator
+xdut vdda 0 inp inn clk az pd vcm outp outn valid comparator
 * the operating point leaves the output latch balanced, so it starts low
 .ic v(outp)=0 v(outn)={vdd}
 
@@ -40,11 +56,12 @@ xloadv nc5 0 valid 0 vddd 0 sg13g2_mux2_1
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(valid) v(inp) v(inn) v(vdda)
-tran 2p 16n
+tran 5p 23n
 let half = v(vdda)[0]/2
+let first = 7n
 
 * decisions 3 (positive) and 4 (negative)
-let third = 1n + 2 * 3.125n - 0.3n
+let third = first + 2 * 3.125n - 0.3n
 let fourth = third + 3.125n
 meas tran pos_outp trig v(clk) val=$&half rise=1 td=$&third targ v(outp) val=$&half rise=1 td=$&third
 meas tran pos_outn trig v(clk) val=$&half rise=1 td=$&third targ v(outn) val=$&half fall=1 td=$&third
@@ -54,13 +71,12 @@ let resolve = 1e9 * max(max(pos_outp, pos_outn), max(neg_outp, neg_outn))
 echo "resolve_ns = $&resolve"
 
 * outputs late in each evaluation
-linearize v(outp) v(vdda)
 let wrong = 0
 let k = 0
 foreach expect 1 0 1 0 1
-  let late = floor((1n + k * 3.125n + 1.45n) / 2p)
-  let level = v(outp)[$&late] / v(vdda)[0]
-  if abs(level - $expect) > 0.5
+  let late = first + k * 3.125n + 1.45n
+  meas tran level find v(outp) at=$&late
+  if abs(level / v(vdda)[0] - $expect) > 0.5
     let wrong = 1
   end
   let k = k + 1

@@ -1,8 +1,9 @@
-source [file join [pwd] benches whole.tcl]
-source [file join [pwd] benches offset.tcl]
-source [file join [pwd] benches noise.tcl]
-source [file join [pwd] benches blocks.tcl]
-source [file join [pwd] tcl icarus.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here whole.tcl]
+source [file join $here offset.tcl]
+source [file join $here noise.tcl]
+source [file join $here blocks.tcl]
+source [file join [file dirname $here] tcl icarus.tcl]
 
 namespace eval ::model {
     variable calibration_codes {0 1 2 4 8 16}
@@ -70,6 +71,59 @@ proc ::model::sar1_sigma {netlist} {
     return [::blocks::unit_sigma $library [lindex $areas 0]]
 }
 
+# calibration codes within span of the searched one
+proc ::model::code_span {code span} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "searched code is not a calibration code: \"$code\""
+    }
+    if {![string is integer -strict $span] || $span < 1} {
+        error "code span must be a whole number of codes from 1 up, not \"$span\""
+    }
+    set codes {}
+    for {set near [expr {max(0, $code - $span)}]} {$near <= min(31, $code + $span)} {incr near} {
+        lappend codes $near
+    }
+    return $codes
+}
+
+# best code of a dict of code and sndr, and its loss against the searched code
+proc ::model::best_code {sndrs code} {
+    if {![dict exists $sndrs $code]} {
+        error "no sndr at the searched code $code"
+    }
+    set best $code
+    dict for {near sndr} $sndrs {
+        if {![string is double -strict $sndr] || [regexp -nocase {nan|inf} $sndr]} {
+            error "sndr at code $near is not a number: \"$sndr\""
+        }
+        if {$sndr > [dict get $sndrs $best]} {
+            set best $near
+        }
+    }
+    set loss [expr {[dict get $sndrs $best] - [dict get $sndrs $code]}]
+    return [list $best [dict get $sndrs $best] $loss]
+}
+
+# 2 MHz sndr at each code near the searched one, the searched code's own taken
+# from the bench's record
+proc ::model::span_sndrs {prefix code span searched_sndr} {
+    set sndrs [dict create]
+    foreach near [code_span $code $span] {
+        if {$near == $code} {
+            dict set sndrs $near $searched_sndr
+        } else {
+            set codes [read_codes ${prefix}_2m_code$near.txt]
+            dict set sndrs $near [dict get [::measure::spectral_figures $codes [dict get $::model::records 2m]] sndr_db]
+        }
+    }
+    return $sndrs
+}
+
+# the tests source this file for its procedures
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 ::whole::main model {
     lassign [::whole::setup] root header netlist vddd vdd
 
@@ -77,6 +131,12 @@ proc ::model::sar1_sigma {netlist} {
     set sample [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {}}]
     set seed [expr {$sample eq {} ? 1 : $sample}]
     set started [clock milliseconds]
+
+    # codes held near the searched one, checked before the transistor runs
+    set span [expr {[info exists ::env(MODEL_CODE_SPAN)] ? $::env(MODEL_CODE_SPAN) : {}}]
+    if {$span ne {}} {
+        ::model::code_span 0 $span
+    }
 
     # residue path at cal 0 and each bit alone; the cal 0 run converts its
     # held sample at codes 14 and 17 as well, for the cubic
@@ -99,13 +159,13 @@ proc ::model::sar1_sigma {netlist} {
     set cubic [::blocks::cubic_term $inputs $residues]
 
     # offsets, settling, sar2 steps and comparator 2 at the sar2 common mode
-    set trip [expr {[::whole::figure [::whole::simulate trip [::offset::trip_deck $header $netlist]] comparator_trip_mv] / 1000}]
+    set trip [expr {[::offset::trip $header $netlist] / 1000}]
     set zero [expr {[::whole::figure [::whole::simulate zero [::offset::zero_deck $header $netlist]] mdac_zero_mv] / 1000}]
     set log [::whole::simulate settle [::blocks::settle_deck $root $header $netlist 0.015]]
     set settle [expr {[::whole::figure $log sampled] / [::whole::figure $log final]}]
     set plates [::blocks::readings [::whole::simulate sar2 [::blocks::sar2_deck $root $header $netlist $common]] plates 7 2]
     set steps [::blocks::sar2_steps $plates]
-    set trip2 [::whole::figure [::whole::simulate trip2 [::blocks::trip2_deck $header $netlist $common]] comparator2_trip]
+    set trip2 [::whole::figure [::whole::simulate comparator2 [::blocks::trip2_deck $header $netlist $common]] comparator2_trip]
     set noise [::noise::estimate $root $header $netlist]
     set transistor_ms [expr {[clock milliseconds] - $started}]
 
@@ -157,8 +217,11 @@ proc ::model::sar1_sigma {netlist} {
         lappend expected sweep_gain$step
     }
     set prefix [file join [pwd] model]
-    set log [::icarus::run $sources [file join [pwd] icarus] \
-        [list +params=[file join [pwd] params.txt] +seed=$seed +records=$prefix] $expected]
+    set plusargs [list +params=[file join [pwd] params.txt] +seed=$seed +records=$prefix]
+    if {$span ne {}} {
+        lappend plusargs +span=$span
+    }
+    set log [::icarus::run $sources [file join [pwd] icarus] $plusargs $expected]
     set code [::icarus::figure $log cal_code]
     set sweep {}
     for {set step 0} {$step < $::model::sweep_steps} {incr step} {
@@ -169,16 +232,13 @@ proc ::model::sar1_sigma {netlist} {
         dict set figures $name [::measure::spectral_figures [::model::read_codes ${prefix}_$name.txt] $cycles]
     }
 
-    # model gain against the transistors at the searched code, taken from the
-    # residue runs above when they hold it. the model's own draws are left out
+    # model gain against a transistor residue run of its own at the searched
+    # code. the fitted runs above are not reused, because against them the row
+    # would measure the spread of the fit. the model's own draws are left out
     # here, because the transistor runs have none of them
-    if {[dict exists $changes $code]} {
-        set transistor [expr {[dict get $changes $code] / $::residue::step}]
-    } else {
-        set started [clock milliseconds]
-        set transistor [::residue::gain $root $header $netlist $code]
-        incr transistor_ms [expr {[clock milliseconds] - $started}]
-    }
+    set started [clock milliseconds]
+    set transistor [::residue::gain $root $header $netlist $code]
+    incr transistor_ms [expr {[clock milliseconds] - $started}]
     set model_gain [::icarus::figure $log gain_nominal]
     set k_code [::model::attenuation $parameters $code]
 
@@ -199,4 +259,12 @@ proc ::model::sar1_sigma {netlist} {
     puts "noise_mdac_uv = [format %.1f [expr {1e6 * [dict get $noise mdac_v] / $model_gain}]]"
     puts "noise_cmp2_uv = [format %.1f [expr {1e6 * [dict get $noise cmp2_v] / $model_gain}]]"
     puts "transistor_s = [format %.1f [expr {$transistor_ms / 1000.0}]]"
+
+    if {$span ne {}} {
+        set sndrs [::model::span_sndrs $prefix $code $span [dict get $figures 2m sndr_db]]
+        lassign [::model::best_code $sndrs $code] best sndr_best loss
+        puts "best_code = $best"
+        puts "sndr_best_db = [format %.2f $sndr_best]"
+        puts "sndr_loss_db = [format %.2f $loss]"
+    }
 }

@@ -15,8 +15,10 @@ module model_tb;
     logic [5:0] D2;
     logic FORCE, HOLD, STB, CAL_DONE;
     logic [9:0] DOUT;
+    logic override = 1'b0;
+    logic [4:0] override_code = '0;
 
-    thalix_model adc (.PD, .CAL, .FORCE, .FCODE, .HOLD, .D1, .D2, .STB);
+    thalix_model adc (.PD, .CAL(override ? override_code : CAL), .FORCE, .FCODE, .HOLD, .D1, .D2, .STB);
     thalix_cal cal (.STB, .RST_N, .PD, .D1, .D2, .CAL, .FORCE, .FCODE, .HOLD, .CAL_DONE, .DOUT);
 
     // search from reset with the input at its common mode
@@ -54,7 +56,7 @@ module model_tb;
 
     initial begin
         string prefix;
-        int code, swept;
+        int code, swept, span;
         real lsb;
 
         if (!$value$plusargs("records=%s", prefix))
@@ -81,6 +83,19 @@ module model_tb;
             search(swept);
             $display("sweep_code%0d = %0d", step, swept);
             $display("sweep_gain%0d = %.6f", step, adc.forced_gain(swept, 1));
+        end
+
+        // 2 MHz records with the calibration code held at each code near the
+        // searched one, while the calibration block stays idle after its search
+        if ($value$plusargs("span=%d", span)) begin
+            adc.sar2_shift = 0.0;
+            override = 1'b1;
+            for (int near = code - span; near <= code + span; near++)
+                if (near >= 0 && near <= 31 && near != code) begin
+                    override_code = 5'(near);
+                    record(819, $sformatf("%s_2m_code%0d.txt", prefix, near));
+                end
+            override = 1'b0;
         end
         $finish;
     end

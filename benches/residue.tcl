@@ -80,7 +80,7 @@ proc ::residue::deck {root header netlist frames cal} {
         set level [expr {($cal >> $bit) & 1 ? {{vddd}} : 0}]
         append deck "vcal$bit cal${bit}_s 0 $level\nrcal$bit cal${bit}_s cal$bit 500\n"
     }
-    append deck "\nxsar1 vdda 0 vinp vinn vref1p vref1n vcm top1p top1n trkb pd c1 c2 c3 c4 c5 dp en trkt lo cmp1p cmp1n sar1\n"
+    append deck "\nxsar1 vdda 0 vinp vinn vref1p vref1n vcm top1p top1n trkb pd c1 c2 c3 c4 c5 dp en trkt lo park cmp1p cmp1n sar1\n"
     append deck "xbias vdda 0 pd vbn bias\n"
     append deck "xmdac vdda 0 top1p top1n resp resn vbn short park cal0 cal1 cal2 cal3 cal4 vcm mdac\n"
     append deck "xsar2 vdda 0 vref2p vref2n resp resn top2p top2n lo lo lo lo hi lo trk2 sht2 lo cmp2p cmp2n sar2\n"

@@ -27,20 +27,24 @@ vtrkt trktsource 0 pwl(0 {vddd} 2n {vddd} 2.1n 0 5.2n 0 5.3n {vddd} 17.7n {vddd}
 ven ensource 0 pwl(0 {vddd} 5n {vddd} 5.1n 0 18.4n 0 18.5n {vddd})
 vc5 c5source 0 pwl(0 0 18.2n 0 18.3n {vddd} 22n {vddd} 22.1n 0)
 vc4 c4source 0 pwl(0 0 22n 0 22.1n {vddd})
+vaz azsource 0 pwl(0 0 6.8n 0 6.9n {vddd} 16.1n {vddd} 16.2n 0)
 vpd pdsource 0 0
 rtrk trksource trk 100
 rtrkt trktsource trkt 100
 ren ensource en 100
 rc5 c5source c5 100
 rc4 c4source c4 100
+raz azsource az 100
 rpd pdsource pd 100
 
 xboot vdda 0 vinp vinn trk pd bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 bootstrap
 xdac vdda 0 vrefp vrefn vcm topp topn bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5
 + 0 0 0 c4 c5 0 en trkt sar1_dac
 
-* comparator in reset, mdac input and calibration array at mid code
-xcomp vdda 0 topp topn 0 outp outn valid comparator
+* comparator in reset, zeroed from the middle of phase 0 to the middle of phase 3
+xcomp vdda 0 topn topp 0 az pd vcm outp outn valid comparator
+
+* mdac input and calibration array at mid code
 cloadp topp 0 180f
 cloadn topn 0 180f
 

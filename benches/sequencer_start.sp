@@ -11,7 +11,7 @@ vlo lo 0 0
 xseq vddd 0 clk pd lo lo lo lo lo lo lo lo lo lo lo lo cmp cmp ck1 ck2
 + c1_1 c1_2 c1_3 c1_4 c1_5 dp1 en1 trkt trkb short cal0 cal1 cal2 cal3 cal4
 + c2_1 c2_2 c2_3 c2_4 c2_5 dp2 trk2 sht2 d1_0 d1_1 d1_2 d1_3 d1_4
-+ d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 stb park sequencer
++ d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 stb park az sequencer
 
 * counter 10011010 (q7 to q0) and a released synchroniser: no legal phase
 * pattern, and nothing but PD would reset it

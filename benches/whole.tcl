@@ -11,9 +11,10 @@ namespace eval ::whole {
     variable outputs {stb d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5}
     variable supplies {vdda vddd vr1p vr1n vr2p vr2n vcm}
     # comparator inputs, clock and output for the decision audit; both
-    # comparators see their top plates crossed
+    # comparators see their top plates crossed, and comparator 1's dummy
+    # decision in its zero is told apart by the zero line
     variable audited {
-        comparator1 {v(xadc.top1n) v(xadc.top1p) v(xadc.ck1) v(xadc.cmp1p)} 0.5e-3
+        comparator1 {v(xadc.top1n) v(xadc.top1p) v(xadc.ck1) v(xadc.cmp1p) v(xadc.az)} 0.5e-3
         comparator2 {v(xadc.top2n) v(xadc.top2p) v(xadc.ck2) v(xadc.cmp2p)} 1e-3
     }
 }
@@ -310,6 +311,9 @@ proc ::whole::audit_counts {vdd vddd {folder .}} {
         }
         dict set counts ${name}_decisions [dict get $result decisions]
         dict set counts ${name}_before_first_strobe [dict get $result skipped]
+        if {[dict get $result dummies] > 0} {
+            dict set counts ${name}_in_zero [dict get $result dummies]
+        }
         dict set counts ${name}_wrong [llength $wrong]
     }
     return $counts

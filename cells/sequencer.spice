@@ -2,7 +2,7 @@
 + CALIN0 CALIN1 CALIN2 CALIN3 CALIN4 CMP1N CMP2N CK1 CK2
 + C1_1 C1_2 C1_3 C1_4 C1_5 DP1 EN1 TRKT TRKB SHORT CAL0 CAL1 CAL2 CAL3 CAL4
 + C2_1 C2_2 C2_3 C2_4 C2_5 DP2 TRK2 SHT2 D1_0 D1_1 D1_2 D1_3 D1_4
-+ D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 STB PARK
++ D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 STB PARK AZ
 
 * clock gate, first gate on CLK
 xpdb pdb PD VDDD VSSD sg13g2_inv_1
@@ -74,8 +74,16 @@ xen EN1 TRKT TRKB VDDD VSSD sg13g2_nor2_1
 * before TRKT, so no off unit is still parked when the top plates are released
 xpark PARK q2 q7 holdr PD VDDD VSSD sg13g2_nor4_1
 
-* sar1 comparator clock, second half of phases 4 to 8
-xck1a ck1a ckn q3 q0 VDDD VSSD sg13g2_and3_2
+* comparator 1 zero, the park line half a phase later: it ends at the middle of
+* phase 3, one comparator clock period after the reset that the dummy decision
+* of phase 2 starts, and before TRKT falls
+xaz AZ azn ckn PARK pdb VDDD VSSD sg13g2_dfrbp_1
+
+* sar1 comparator clock, second half of phases 4 to 8, and of phase 2 while
+* the comparator zeroes, so that its zero replays the preamplifier reset of a
+* decision
+xck1d ck1d q0 q3 q1 qn2 VDDD VSSD sg13g2_a22oi_1
+xck1a ck1a ck1d ck VDDD VSSD sg13g2_nor2_2
 xck1 CK1 ck1a VDDD VSSD sg13g2_buf_4
 cwck1 CK1 VSSD 20f
 

@@ -66,7 +66,7 @@ Each 50 ns conversion has 16 phases of one CLK period each.
      - MDAC
      - second SAR
    * - 0 to 3
-     - bottom plates track the input, top plates on VCM until the falling edge of phase 3
+     - bottom plates track the input, top plates on VCM until the falling edge of phase 3, comparator 1 zeroes its offset from the middle of phase 0 to the middle of phase 3
      - outputs shorted
      - bits 5 to 2 of the previous sample
    * - 4 to 8
@@ -79,6 +79,11 @@ Each 50 ns conversion has 16 phases of one CLK period each.
      - tracks the MDAC output until the falling edge of phase 15
 
 The codes of a sample appear at the second rising edge of STB after the sample is taken, 57.8 ns after the sampling edge. DOUT = 32 D1 + D2 - 16, clipped to 0 to 1023, is formed by thalix_cal from D1 and D2 without a register, so it must be captured at the rising edge of STB like D1 and D2. A calibration setting that thalix_cal launches at STB k applies to the conversion that starts after it and returns its D2 at STB k + 2.
+
+Comparator 1
+------------
+
+Comparator 1 is a resistively loaded preamplifier with a gain of about 4.5 ahead of a StrongARM latch. It zeroes its own offset in every conversion, and no offset is trimmed. While the zero line AZ is high, from the middle of phase 0 to the middle of phase 3, the preamplifier's inputs leave the top plates for VCM through the comparator's own switches and the latch inputs sit on VCM, so the coupling capacitors between them store the preamplifier's offset and the tracking top plates never reach the stored value. The zero ends before TRKT releases the top plates. The preamplifier's outputs are shorted for about 1 ns after every decision, through the latch's reset kick and the large part of the DAC step, and the sequencer clocks one dummy decision in phase 2, so that the stored offset is taken after the same short as every decision. The audit counts that dummy decision apart. In power-down the comparator is held in its zero and draws no current. Its residual offset is the latch offset divided by the preamplifier gain, about 1 mV sigma.
 
 Calibration
 -----------
@@ -224,7 +229,7 @@ thalix_cal has 35 flip-flops. Routed by the kit's OpenROAD flow it has no routin
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the model's noise is an estimate from .noise. Each term is the integrated output noise at an operating point that stands for the phase in which the noise is sampled: the SAR1 top plates on VCM with the bottom plates on the references (integrated to the bandwidth of comparator 1's integration window, which includes wideband noise of the bottom-plate switches and so bounds the sampled kT/C from above), the MDAC with its SAR2 load tracking, and each comparator's input pair and tail at the start of its integration phase over a bandwidth of 1/(2t), where t is the time its drains take to fall by 0.4 V. The latch's own noise is left out. Referred to the input, the estimates of the model bench in the CI run of acd6349 are:
+ngspice has no periodic noise analysis and its devices are silent in transient, so the model's noise is an estimate from .noise. Each term is the integrated output noise at an operating point that stands for the phase in which the noise is sampled: the SAR1 top plates on VCM with the bottom plates on the references (integrated to the bandwidth of comparator 1's integration window, which includes wideband noise of the bottom-plate switches and so bounds the sampled kT/C from above), the MDAC with its SAR2 load tracking, and comparator 2's input pair and tail at the start of its integration phase over a bandwidth of 1/(2t), where t is the time its drains take to fall by 0.4 V, and for comparator 1 the preamplifier's output noise over its own bandwidth referred to its input, counted twice in power because the zero samples it once more, with the latch's input pair term divided by the preamplifier gain. The latch's own regeneration noise is left out. Referred to the input, the estimates of the model bench in the CI run of acd6349 are:
 
 .. list-table::
    :header-rows: 1

@@ -211,6 +211,21 @@ Static preamplifier moved the top-plate attenuation
 Longer channels did not reach the offset target
    A third attempt kept the top-plate capacitance and lengthened the devices that see the kit's fixed 2 nm length spread (offset bench with its 500 ns ramp at tt, 30 fixed-seed samples, schematic). A 10 um by 0.6 um comparator pair with 0.3 um latch devices lowered the trip sigma only from 5.54 to 5.08 mV. In scratch operating-point runs the length spread moves the gate of the 0.3 um pair by about 0.3 mV against 1.6 mV from its threshold term, so the pair's length was not the cause, and a 5 mV shift on one latch NMOS reaches the input as 2.6 mV. A latch NMOS of 8 um by 0.4 um (ng=4) gave a trip sigma of 3.91 to 4.16 mV with a resolve time of 0.85 ns at ss_cold, while 12 um by 0.5 um gave 5.08 mV and 0.97 ns. A stage-2 MDAC pair of 35 um by 0.2 um with 12.4 um of degeneration and 28 um loads lowered the MDAC zero sigma from 3.02 to 2.46 mV, with THD of -48.02 dB at ss_cold, too close to the -48 dB row (0.3 um pairs left saturation at ff_hot, -38.7 dB). Together they gave 5.02 mV sigma, -15.5 to +14.6 mV at 3 sigma over 29 samples (one stopped on a time step), against 12 mV. The sensitivities predict about 2.9 mV for that comparator, so a term of about 3 mV is not yet explained (sample 5 trips at 7 to 9 mV in every variant). With the pair alone at about 2.25 mV, the 9 mV target needs more pair area or a preamplifier, and so a larger top-plate load. None of these changes is in the circuit.
 
+Comparator 1 offset storage
+   The fourth attempt, which is in the circuit, puts a resistively loaded preamplifier with a gain of about 4.5 ahead of the StrongARM and stores its offset on two 338 fF coupling capacitors (output offset storage). While the sequencer's AZ line is high the preamplifier's inputs leave the top plates for VCM through the cell's own switches and the latch inputs sit on VCM, so the zero never sees the tracking top plates. The figures in these notes come from hand runs of a scratch deck (the cell with a 1.3 pF top-plate estimate, frames as in a conversion, five decisions a frame on a staircase of 40 plate levels, 12 fixed-seed samples a corner, schematic) unless they name a bench. The first cut (7.8 kohm loads, a StrongARM tail of 8 um by 0.13 um, latch inputs of 8 um by 0.2 um) left 1.3 to 1.6 mV sigma at tt and ss_cold and more than 3 mV at ff_hot_low. Its trip was set by the StrongARM's own offset of about 5 mV, divided by a preamplifier gain that fell to 3.3 at ff_hot_low, where the constant-gm tail current raised the load drop to 0.6 V and pushed the pair into triode. A weak StrongARM tail (2 um by 0.3 um), which integrates longer before the latch regenerates, halved the latch offset at ff_hot_low. The tail of the preamplifier became a 3.1 kohm resistor, whose current grows less than the constant-gm current at hot corners and which biases the preamplifier from its inputs as soon as power-down ends (see the note on the operating point).
+
+Latch inputs did not reach VCM in the zero at ss_cold
+   With 0.5 um PMOS switches from the latch inputs to VCM, the latch inputs sat at 0.48 V instead of 0.8 V at ss_cold after the zero, because a PMOS at 0.8 V has only about 0.2 V of overdrive there and the switch charged the 430 fF node with a time constant longer than the 9.4 ns zero. The StrongARM then never resolved a 0.5 mV input (resolve time of 50 ns in the scratch resolve run). The switches are 4 um wide, and the resolve time is 0.64 ns at ss_cold and 0.75 ns at ss_hot in the same run.
+
+Preamplifier held the last trial
+   After a 300 mV plate step the preamplifier took about 2 ns to come out of overload, so a -2 mV input read as about -26 mV at the next decision (scratch step run at tt, an ideal plate step 0.35 ns into the phase). Two things held it back. The 1 um input transmission gates let the preamplifier input lag the plate by several millivolts for 0.5 ns, and the StrongARM's reset kicked the floating latch inputs, and through the coupling capacitors the preamplifier outputs, by several hundred millivolts (to 1.5 V at ss_cold). The input gates are now 2 um NMOS and 4 um PMOS, and the preamplifier outputs are shorted for about 1 ns from each falling comparator clock, through the reset kick and the large part of the DAC step. A pulse timed by an rppd resistor and a MIM capacitor, tried for its smaller spread over the corners, went missing at ss_cold and was dropped for a chain of long-channel inverters (0.96 ns at tt, 1.30 ns at ss_hot). With a plate that settles with a 0.13 ns time constant from 0.4 ns into the phase, a -2 mV input after a 300 mV step now reads with the right sign at every corner, with a memory of 0.6 to 0.9 mV at the input at tt and ss_cold.
+
+Output short undid the stored offset
+   The short resets the preamplifier outputs to zero, not to the preamplifier's own offset, and the outputs recover only part of the way in the 0.6 ns before the decision, so the offset that the capacitors store no longer matched the outputs at the decision. The residual grew to 1.3 to 2.0 mV sigma, and it did not move when the latch, the reset devices, the set-reset latch or the coupling capacitors were enlarged. The sequencer now clocks comparator 1 once more in the second half of phase 2, a dummy decision while the inputs sit on VCM, and its AZ line is the park line delayed by half a phase by a flop on the inverted clock, so the zero ends at the middle of phase 3, one comparator period after the reset that the dummy decision starts. The stored offset is thus taken after the same short and the same recovery as every decision. The residual came to 0.99, 1.06 and 1.10 mV sigma at tt, ss_hot and ff_hot_low. The decision audit counts the dummy decision apart, because the comparator's inputs are off the plates then.
+
+Operating point failed with the preamplifier off
+   The first whole-circuit pilot with the preamplifier stopped before its first time point at tt ("timestep too small, trouble with node vcm"), because in power-down the latch inputs and the preamplifier tail floated. Power-down now holds the comparator in its zero (AZ or PD), so every node of the preamplifier sits on VCM or a supply, and the operating point converges at its first gmin step. With the preamplifier's tail on the bias cell's VBN, the pilot's first conversion after the release decided three SAR1 bits wrong at ss_cold with 0.7 V on the plates, because the bias starts 63 ns after the release and the first zero was taken with the preamplifier off. The resistive tail biases the preamplifier within a nanosecond, and the pilots at tt and ss_cold (signoff sim of pilot, five frames from power-down release, 2026-12-22) then decided every judged SAR1 decision right.
+
 Residue out of the SAR2 range near full scale
    The first whole signoff run gave an SNDR of 35.8 dB at tt (convert bench, 32 coherent samples at 1.875 MHz, -1 dBFS, schematic). Samples near mid scale are within about 2 LSB of the fitted sine, but samples near either end come out 8 to 14 LSB off with D2 at 0 or 63. In those frames SAR1 ended one step off and the residue that reached SAR2 was beyond 37.5 mV, although a one-step SAR1 error alone leaves it within the redundancy. A DC input of +100 mV converts correctly (D1 = 18, D2 = 37). The errors follow the input amplitude, which points at the large top-plate swings of the first SAR1 trials (SAR1 DAC settling from the input to the start code in the 1.5 ns before the first decision, the comparator's kickback, or charge lost at the top plates). The cause is not found yet, and convert_typ, wake and convert_all stand on the pending list with their figures.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each case, its severity, the fix taken into the plan and the test or run that covers it. A second reading of the plan added cases 13 to 15, a review of the first whole circuit, by reading its netlists and by whole-circuit runs that saved the comparator nodes and the top plates, added cases 16 to 20, and a review of the corners work (gear and the decision audit, SAR2 settling, the park gates, the drawn MDAC and the crossed corners) added cases 21 to 29.
+The architecture was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each case, its severity, the fix taken into the plan and the test or run that covers it. A second reading of the plan added cases 13 to 15, a review of the first whole circuit, by reading its netlists and by whole-circuit runs that saved the comparator nodes and the top plates, added cases 16 to 20, and a review of the corners work (gear and the decision audit, SAR2 settling, the park gates, the drawn MDAC and the crossed corners) added cases 21 to 29. A review of the model and the calibration logic, by reading and by runs of the model over 30 mismatch draws and of the MDAC at ff, 85 C and 1.14 V, added cases 30 to 37.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,43 @@ The architecture was reviewed before design work by reviewers who had only the r
      - risk
      - The top plates are to be isolated from the kickback (a preamplifier, which the offset needs anyway, or neutralisation capacitors) with the next offset attempt. Until then the audit is also run on a second wake stimulus at every corner outside CI.
      - make audit with its second wake stimulus, recorded in the design notes; the offset work.
+   * - 30
+     - The search measures the 15 to 16 step, the MSB carry, where every SAR1 capacitor switches. It sets the residue gain right for the transition with the largest DAC mismatch and off by the carry error for the other 30. Over 30 draws of the SAR1 units in the model at ff_hot, the searched code gave 0.32 dB less SNDR than the best code of the same draw on average and up to 2.1 dB less (56.17 dB at code 4 against 58.27 dB at code 8). At tt the CI's draw gave 69.1 dB SFDR at the searched code 14 and 70.4 dB at code 17, so the stretch row sfdr is lost to the search and not to the circuit.
+     - risk
+     - Open, left for later work together with case 35. The search is to move to a transition that switches a single SAR1 unit, with a residue pair symmetric about zero (for example a calibration frame that samples a DAC code instead of the input), and is to be shown first with the model's offset sweep and draws.
+     - `make model-draws`, which also records every code within four of the searched one with the code held and lists for each draw the SNDR at the searched and at the best code, and the largest loss; rows sndr, sfdr and search_error.
+   * - 31
+     - At ff, 85 C and 1.14 V with bcs passives the MDAC fails in two ways. mdac_thd gives -43.7 dB with the stage-1 and stage-2 output common modes at 0.61 and 0.60 V, and the trim search finds a residue gain of 3.72 at code 0, so no code reaches 4. The whole-circuit record there gives 55.45 dB SNDR against 56 dB. The constant-gm bias sets the same load drop at both supplies, so the 0.12 V of supply lost comes straight off both output common modes. None of the four locked corners has ff with the low supply.
+     - blocks
+     - The fifth corner ff_hot_low (ff, 1.14 V, 85 C, bcs passives) is added for every row except the whole-circuit records. The MDAC must keep its output common modes and its gain at the low supply, with the headroom table at all five corners. That MDAC work is still open.
+     - mdac_thd, cal_step, cal_best, cal_spare and sndr at ff_hot_low.
+   * - 32
+     - `make` on a fresh clone stopped at once, because the convert bench needs build/layout/mdac.gds, which only `make layout` or `make test` drew.
+     - minor
+     - Every make target that runs a bench of the thalix configuration depends on the drawing, and draws it when it is missing or older than its script.
+     - `make` from a fresh clone with an empty HOME.
+   * - 33
+     - When the search landed on code 0, 1, 2, 4, 8 or 16, the model bench took the transistor gain from the residue runs that had fitted the model's own parameters, so model_gain measured the spread of the fit and not the agreement with the transistors. Code 16 is where a re-centred gain lands at tt.
+     - risk
+     - The model bench always runs a transistor residue gain of its own at the searched code.
+     - Row model_gain at every corner.
+   * - 34
+     - Two of the 30 offset samples at ss_hot stopped on a time step at top1p in the comparator trip deck, so the offset row printed as not measured there and `make model-draws` failed on the same two samples. A check that cannot run is a failure, not a smaller sample.
+     - risk
+     - Every offset sample must run. The offset bench runs with the preamplifier's zero running, 30 samples at each of the five corners, and the row is judged over all 30.
+     - Row offset at every corner; `make model-draws`.
+   * - 35
+     - The first wording of the fix for case 30, a half-step unit at code 16 with residues of zero and half a step, would lose the stated resolution. With one residue fixed at zero, the band of gains whose quantized gap reads 16 is 6.25% wide and centred at (0.5 - f)/16 for a SAR2 offset fraction f, so the walk to its middle ends 3.1% off at f = 0 and 2.3% off at the sweep's steps 1 and 7, against 1.6%.
+     - blocks
+     - Open with case 30. The new search must keep a residue pair symmetric about zero, or dither SAR2 in quarter codes across the 8 samples, and is to be shown with the model's offset sweep before it is built.
+     - Row search_error.
+   * - 36
+     - During tracking the top plates sit R_sw Cdac dVin/dt away from VCM (400 ohm top-plate switches and 1.28 pF), which is 2.2 to 3.4 mV at 2 MHz and -1 dBFS and 10 to 17 mV at 9.7 MHz, largest at the zero crossings. A preamplifier that zeroes on the top plates would store that as offset while the MDAC's residue does not, and the decision thresholds would move against the residue by as much, beyond the redundancy at 9.7 MHz. The model cannot show this.
+     - blocks
+     - Comparator 1's preamplifier zeroes with its inputs off the top plates and held on VCM by its own switches, and reconnects before TRKT falls.
+     - Row offset with the zero running as in a conversion, wake and convert, and the second wake stimulus of `make audit`.
+   * - 37
+     - The offset budget was closed against k times 18.75 mV at k = 0.80, but the unit array gives k of about 0.73 at code 25 (the trim code at ss_cold) and 0.70 at code 31. There the redundancy at the top plates is 13.7 and 13.1 mV against the budget's 14.5 mV total, and a design target raised to 10 mV would take more.
+     - risk
+     - The budget is stated at the smallest k in use. Comparator 1 and the MDAC together are held to 9 mV at 3 sigma (comparator residual 1.2 mV and MDAC 2.7 mV sigma), 13.5 mV in all.
+     - The offset bench's design target beside its figure, and row offset_redundancy, which gives k times 18.75 mV at the corner's trim code.

@@ -725,9 +725,14 @@ proc ::measure::spectral_figures {values {signal {}}} {
 # input is read lead seconds before the edge and the output at the end of the
 # evaluation (the next falling edge); a decision is wrong when the input
 # exceeds the resolution and the output is on the other side or between the
-# rails. columns names {inp inn clock out}; levels {clock_high out_high}
+# rails. columns names {inp inn clock out ?zero?}; levels {clock_high out_high}.
+# an edge while the optional zero line is high is a dummy decision taken with
+# the comparator's inputs off the plates, and is counted but not judged
 proc ::measure::decision_audit {data columns levels lead resolution {start {}}} {
-    lassign $columns inp_name inn_name clock_name out_name
+    if {[llength $columns] ni {4 5}} {
+        error "audit columns are {inp inn clock out ?zero?}, not \"$columns\""
+    }
+    lassign $columns inp_name inn_name clock_name out_name zero_name
     lassign $levels clock_high out_high
     check_number $lead "audit lead"
     check_number $resolution "comparator resolution"
@@ -743,8 +748,14 @@ proc ::measure::decision_audit {data columns levels lead resolution {start {}}} 
     set inn [column $data $inn_name]
     set clock [column $data $clock_name]
     set out [column $data $out_name]
-    foreach values [list $inp $inn $clock $out] name $columns {
-        check_numbers $values $name
+    set zero {}
+    if {$zero_name ne {}} {
+        set zero [column $data $zero_name]
+    }
+    foreach values [list $inp $inn $clock $out $zero] name [list {*}$columns {}] {
+        if {$name ne {}} {
+            check_numbers $values $name
+        }
     }
 
     set rises [crossings $times $clock [expr {$clock_high / 2.0}] rise]
@@ -752,6 +763,7 @@ proc ::measure::decision_audit {data columns levels lead resolution {start {}}} 
 
     set decisions 0
     set skipped 0
+    set dummies 0
     set wrong {}
     if {$start eq {}} {
         set start [lindex $times 0]
@@ -773,6 +785,13 @@ proc ::measure::decision_audit {data columns levels lead resolution {start {}}} 
         if {$fall eq {}} {
             break
         }
+        if {$zero ne {}} {
+            set index [segment $times $rise]
+            if {[value_at $times $zero $index $rise] > $clock_high / 2.0} {
+                incr dummies
+                continue
+            }
+        }
         set index [segment $times $read]
         set input [expr {[value_at $times $inp $index $read] - [value_at $times $inn $index $read]}]
         set index [segment $times $fall]
@@ -790,5 +809,5 @@ proc ::measure::decision_audit {data columns levels lead resolution {start {}}} 
     if {$decisions == 0} {
         error "no complete clock cycle of $clock_name in the record"
     }
-    return [dict create decisions $decisions wrong $wrong skipped $skipped]
+    return [dict create decisions $decisions wrong $wrong skipped $skipped dummies $dummies]
 }

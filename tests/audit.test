@@ -126,4 +126,36 @@ test audit-1.12 {audit of a written record} {
         {1.2 1.2} 10e-12 0.5e-3]
 } {2 1}
 
+# the same record with a zero line, high over the cycles listed
+proc gated {cycles high} {
+    set data [record $cycles]
+    set zero {}
+    foreach time [dict get $data time] {
+        set cycle [expr {int(floor($time / 1e-9 + 1e-6))}]
+        lappend zero [expr {$cycle in $high ? 1.2 : 0.0}]
+    }
+    dict set data v(zero) $zero
+    return $data
+}
+
+test audit-1.17 {a wrong decision while the zero line is high is counted apart} {
+    set result [measure::decision_audit [gated {{5 1} {-5 1} {5 1} {-5 0}} {1}] \
+        {v(inp) v(inn) v(clk) v(out) v(zero)} {1.2 1.2} 10e-12 0.5e-3]
+    list {*}[count $result] [dict get $result dummies]
+} {3 0 1}
+
+test audit-1.18 {the same wrong decision is judged with the zero line low} {
+    set result [measure::decision_audit [gated {{5 1} {-5 1} {5 1} {-5 0}} {3}] \
+        {v(inp) v(inn) v(clk) v(out) v(zero)} {1.2 1.2} 10e-12 0.5e-3]
+    list {*}[count $result] [dict get $result dummies]
+} {3 1 1}
+
+test audit-1.19 {a missing zero line fails} -body {
+    measure::decision_audit [record {{5 1}}] {v(inp) v(inn) v(clk) v(out) v(zero)} {1.2 1.2} 10e-12 0.5e-3
+} -returnCodes error -match glob -result {*v(zero)*}
+
+test audit-1.20 {six columns fail} -body {
+    measure::decision_audit [record {{5 1}}] {v(inp) v(inn) v(clk) v(out) v(a) v(b)} {1.2 1.2} 10e-12 0.5e-3
+} -returnCodes error -match glob -result {audit columns are*}
+
 cleanupTests

@@ -8,6 +8,12 @@ source [file join $root tcl icarus.tcl]
 source [file join $root benches residue.tcl]
 source [file join $root benches blocks.tcl]
 
+# the benches source their helpers from the project root
+set previous [pwd]
+cd $root
+source [file join $root benches model.tcl]
+cd $previous
+
 set cases [file join $root tests cases]
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] model-test-[pid]]
 set model [file join $root rtl thalix_model.sv]
@@ -148,6 +154,63 @@ test model-5.2 {a missing reading fails} -body {
 test model-5.3 {a reading that is not a number fails} -body {
     blocks::readings "top 0 nan\ntop 1 0.2\n" top 2
 } -returnCodes error -result {top 0 is not a number: "nan"}
+
+# calibration codes near the searched one
+
+test model-6.1 {codes within four of the searched one, clipped at both ends} {
+    list [model::code_span 14 4] [model::code_span 2 4] [model::code_span 29 4]
+} {{10 11 12 13 14 15 16 17 18} {0 1 2 3 4 5 6} {25 26 27 28 29 30 31}}
+
+test model-6.2 {a span that is not a whole number of codes fails} -body {
+    model::code_span 14 four
+} -returnCodes error -result {code span must be a whole number of codes from 1 up, not "four"}
+
+test model-6.3 {a span of no codes fails} -body {
+    model::code_span 14 0
+} -returnCodes error -result {code span must be a whole number of codes from 1 up, not "0"}
+
+test model-6.4 {best code above the searched one and its loss} {
+    lassign [model::best_code {2 56.94 3 57.40 4 56.17 5 58.27 6 57.80} 4] best sndr loss
+    list $best $sndr [format %.2f $loss]
+} {5 58.27 2.10}
+
+test model-6.5 {the searched code is best on a tie, with no loss} {
+    model::best_code {13 57.47 14 57.47 15 57.10} 14
+} {14 57.47 0.0}
+
+test model-6.6 {an sndr that is not a number fails} -body {
+    model::best_code {13 57.47 14 nan 15 57.10} 14
+} -returnCodes error -result {sndr at code 14 is not a number: "nan"}
+
+test model-6.7 {no sndr at the searched code fails} -body {
+    model::best_code {13 57.47 15 57.10} 14
+} -returnCodes error -result {no sndr at the searched code 14}
+
+test model-6.8 {a held code record with a line that is not a code fails} -body {
+    set folder [file join $scratch garbled_span]
+    file mkdir $folder
+    set channel [open [file join $folder span_2m_code7.txt] w]
+    puts $channel [join [lrepeat 8191 512] \n]
+    puts $channel 51x
+    close $channel
+    model::span_sndrs [file join $folder span] 8 1 60.0
+} -returnCodes error -match glob -result {*span_2m_code7.txt holds a line that is not a code: "51x"}
+
+test model-6.9 {a missing held code record fails} -body {
+    model::span_sndrs [file join $scratch no_span span] 8 1 60.0
+} -returnCodes error -match glob -result {cannot read record *span_2m_code7.txt}
+
+test model-6.10 {held codes on either side of the searched one give a lower sndr than it in an ideal model} {
+    set folder [file join $scratch span]
+    set log [::icarus::run [list $model [file join $root rtl thalix_cal.sv] [file join $root benches model_tb.sv]] $folder \
+        [list +params=[file join $cases model_span.params] +seed=1 +records=[file join $folder span] +span=1] {cal_code}]
+    set code [::icarus::figure $log cal_code]
+    set searched [dict get [::measure::spectral_figures [codes [file join $folder span_2m.txt]] 819] sndr_db]
+    set sndrs [model::span_sndrs [file join $folder span] $code 1 $searched]
+    list $code [dict keys $sndrs] [lindex [model::best_code $sndrs $code] 0] \
+        [expr {[dict get $sndrs 7] < $searched - 0.1}] [expr {[dict get $sndrs 9] < $searched - 0.1}] \
+        [llength [glob -directory $folder span_2m_code*.txt]]
+} {8 {7 8 9} 8 1 1 2}
 
 file delete -force $scratch
 cleanupTests
