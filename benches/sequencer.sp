@@ -48,11 +48,15 @@ cl22 park 0 20f
 set num_threads=1
 tran 1n 130n
 let half = 0.5*v(vddd)[0]
-meas tran first_decision trig v(trkt) val=$&half fall=1 targ v(ck1) val=$&half rise=1
-let first_ns = first_decision*1e9
+* ck1 also pulses once in phase 2, before the sampling edge: the dummy
+* decision that comparator 1 takes in its zero; the first decision on the
+* sample is the first ck1 edge after trkt falls
+meas tran t_sample when v(trkt)=$&half fall=1
+meas tran t_decide when v(ck1)=$&half rise=1 from=$&t_sample
+let first_ns = (t_decide - t_sample)*1e9
 echo "sample_to_decision_ns = $&first_ns"
 set wr_singlescale
 set wr_vecnames
-wrdata lines.txt v(trkt) v(trkb) v(en1) v(ck1) v(ck2) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(dp1) v(short) v(c2_1) v(c2_2) v(c2_3) v(c2_4) v(c2_5) v(dp2) v(trk2) v(sht2) v(stb) v(park)
+wrdata lines.txt v(trkt) v(trkb) v(en1) v(ck1) v(ck2) v(c1_1) v(c1_2) v(c1_3) v(c1_4) v(c1_5) v(dp1) v(short) v(c2_1) v(c2_2) v(c2_3) v(c2_4) v(c2_5) v(dp2) v(trk2) v(sht2) v(stb) v(park) v(az)
 .endc
 .end

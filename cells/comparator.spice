@@ -2,19 +2,21 @@
 
 * zero timing
 * the latch-side switches open first and the preamplifier inputs leave vcm
-* for the plates a few hundred ps later, so that the input switching after
-* the zero is not stored with the offset
+* for the plates a few hundred ps later (0.35 ns at ss_hot), so that the
+* input switching after the zero is not stored with the offset; the charge
+* that the input switches take from the plates when they close must be gone
+* before the sample, so the delay is no longer than that
 * power-down holds the zero, so that no preamplifier or latch input floats
 XMZ1 azs AZ VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMZ1B azb PD azs VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMZ2 azb AZ VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMZ2B azb PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMZ3 azm azb VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long devices set the delay
-XMZ4 azm azb VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMZ5 azdb azm VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMZ6 azdb azm VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMZ3 azm azb VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long devices set the delay, 0.35 ns at ss_hot
+XMZ4 azm azb VSSA VSSA sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMZ5 azdb azm VDDA VDDA sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMZ6 azdb azm VSSA VSSA sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMZ7 azd azdb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMZ8 azd azdb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMZ8 azd azdb VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns the 8u of input pmos on within 0.15 ns
 
 * input switches, the plates in conversion and vcm in the zero
 * transmission gates, because the plates swing from 0.2 to 1.2 V in the first trials

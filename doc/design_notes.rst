@@ -12,6 +12,9 @@ SAR bits held in latches took the wrong decision
 Illegal counter states were kept for good
    Nothing but PD resets the counter, and the supplies may rise with PD low. An 8-flop Johnson counter with plain feedback has 240 illegal states, none of which returns to the legal cycle. The second flop now takes the majority of q0, q1 and not q4. An enumeration of all 256 states showed that this leaves the 16 legal states in order and brings every other state into the cycle within 13 clocks. No single two-input change of one flop does this, which was also checked by enumeration. The sequencer_start bench loads 10011010 with PD low and measures a 12.3 ns tracking window and a 50.0 ns strobe period after 250 ns (schematic, tt).
 
+Sequencer bench read the dummy decision as the first
+   The sequencer bench measured the time from the sampling edge to the first SAR1 decision as the first rising edge of CK1 after the start of the record, and once the sequencer clocked a dummy decision in phase 2 for the comparator's zero, that edge came before the sampling edge: -4.95 ns at ss_cold in the CI run of commit b0812d4. The bench now takes the first CK1 edge after TRKT falls, 1.30 ns at ss_cold and 1.42 ns at ff_hot (signoff sim of sequencer, 2026-12-22).
+
 Whole-circuit simulation cost
    The sequencer alone, about 1300 sg13_lv transistors, costs 70 to 80 s of one core a 50 ns frame at tt in ngspice (25 and 30 ns test runs, 4 Newton iterations a time point, 20 ms a matrix load). The 4-conversion pilot of the whole circuit (pilot bench, five frames from power-down release) took 549 s at tt, 104 s a conversion, with other runs sharing the machine. A separate pilot at ss_cold was not run. The wake runs of the first whole signoff run cost 125 s a conversion at tt, 131 s at ss_cold, 123 s at ss_hot and 124 s at ff_hot (34 frames each, eight runs sharing eight cores), and the whole spec check took 91 minutes. This is about twice the 50 s a conversion that the plan allows, so the whole-circuit benches carry a 110-minute limit and CI takes longer than its 30-minute aim. Gear integration was slower (787 against 606 time points in 30 ns), tighter vntol and abstol changed nothing, and a trtol of 25 saved 20%, which was not taken because it loosens the truncation error of every analog node. With gear and KLU in the whole-circuit deck, the pilot bench at tt took 624 s for its 5.3 frames, 118 s a conversion, with seven other simulations sharing the eight cores.
 
@@ -225,6 +228,19 @@ Output short undid the stored offset
 
 Operating point failed with the preamplifier off
    The first whole-circuit pilot with the preamplifier stopped before its first time point at tt ("timestep too small, trouble with node vcm"), because in power-down the latch inputs and the preamplifier tail floated. Power-down now holds the comparator in its zero (AZ or PD), so every node of the preamplifier sits on VCM or a supply, and the operating point converges at its first gmin step. With the preamplifier's tail on the bias cell's VBN, the pilot's first conversion after the release decided three SAR1 bits wrong at ss_cold with 0.7 V on the plates, because the bias starts 63 ns after the release and the first zero was taken with the preamplifier off. The resistive tail biases the preamplifier within a nanosecond, and the pilots at tt and ss_cold (signoff sim of pilot, five frames from power-down release, 2026-12-22) then decided every judged SAR1 decision right.
+
+Kickback bench read the DAC's settling
+   The kickback bench clocks comparator 1 through the sequencer's own clock gate, inverters, and3 and buffer cells and the AZ flop, with the sequencer's SAR registers driving the SAR1 DAC and the MDAC on the top plates, and reads the largest change of the plate difference in the 0.5 ns after each clock edge. At ss_cold the first decision of each frame comes only 0.84 ns after EN1, with the plates still 12 to 25 mV from their final value, and the bench first reported that settling as a kick of 25.7 mV. The row kickback therefore judges the decisions within 5 mV of their threshold that are not the first of their frame, the case in which a kick can turn a decision (two large decisions of the same sign, then a small input). Those gave 0.17, 0.12, 0.17 and 0.16 mV at tt, ss_cold, ss_hot and ff_hot (signoff sim of kickback, 2026-12-22, extracted MDAC). With the preamplifier overdriven by inputs of 25 to 320 mV the plates move by up to 0.75 mV at tt inside the window and come back to within 0.03 mV before the DAC moves, and the bench prints that figure (kick_mv) without a row.
+
+Second wake stimulus decided small inputs wrong at the slow corners
+   With the preamplifier's output short lasting 1.30 ns at ss_hot, the second wake stimulus of `make audit` found 2 of 120 judged comparator 1 decisions against their input at ss_cold (-1.14 and -2.74 mV) and 2 at ss_hot (-0.68 and -0.70 mV), and none at tt and ff_hot (signoff sim of wake_alt, extracted MDAC, 2026-12-22). In both ss_hot cases the SAR1 DAC began its step about 0.56 ns after the comparator clock fell and crossed zero 0.3 ns before the next decision, while the preamplifier, released from its short only 0.26 ns before that clock, still followed the earlier, positive plate. The offset bench showed the same thing as non-monotonic decisions in 3 of 30 samples at ss_hot. The inverters of the short's delay chain were shortened from 0.72 to 0.64 um, which cuts the short to about 1.1 ns at ss_hot and leaves the kickback, offset and resolve rows met, but the second stimulus was not run again afterwards, and the CI run of commit b0812d4 then passed the wake audit at every corner. The lasting cure is a faster preamplifier or a SAR1 DAC step that starts earlier after each decision.
+
+   With the shorter chain and the faster zero release of the note below, the second stimulus was run again (signoff sim of wake_alt at tt, ss_cold, ss_hot and ff_hot, extracted MDAC, 2026-12-22): one judged decision of 120 went against its input at ss_cold (-1.14 mV at 540.47 ns) and one at ss_hot (-0.69 mV at 540.48 ns), the same decision in both, and none at tt and ff_hot. A replay of comparator 1 alone on the recorded plates, clock and AZ of the ss_cold record (ngspice, gear, 5 ps steps, the run's own corner netlist) repeats the wrong decision and shows two causes. First, the zero keeps a memory of the previous conversion: AZ rises 1.7 ns after TRKT, while the plates still swing by up to 260 mV from the residue to the input, and the preamplifier output then relaxes toward its offset through its 7 kohm load and the latch-side switch in series with the 338 fF coupling capacitor, a slow mode of about 4 ns against a zero of 9.3 ns, so the latch inputs kept 3.7 mV of that swing at the end of the zero, about 0.8 mV at the input. Second, the SAR1 DAC crosses zero only 0.3 ns before the decision at the slow corners, and the preamplifier follows it with about 0.3 ns of lag. With the comparator's input shifted in the replay, its threshold on this decision sat 0.63 mV on the wrong side at ss_cold and 0.31 mV at ss_hot.
+
+   Three cures were tried in the replay and one of them in the whole circuit. Coupling capacitors of 150 fF cut the slow mode and turned the decision right (threshold 0.06 mV on the right side at ss_cold, 0.25 mV at ss_hot), but the smaller ratio to the latch input raised comparator 1's residual offset from 1.76 to 2.24 mV sigma at ss_hot (signoff sim of offset, 10 samples), so they were not kept. A zero that starts with the park line, when SAR2 has taken its residue and before the plates swing, together with the longer 0.72 um output short and 12 um latch-side switches, gave thresholds 0.38 and 0.56 mV on the right side in the replays and met the offset row at every corner over 10 samples (6.3 to 7.7 mV at 3 sigma, comparator residual 1.9 mV sigma), but its wake_alt records decided a -2.77 mV input wrong at ss_cold (1131.10 ns), passed at ss_hot and ff_hot, and stopped on a time step at tt (1175 ns, node vcm), so it was dropped as well and the circuit stays as described above. The row audit-second-stimulus on the pending list holds the figures. A zero that starts with the tracking frame and has a faster slow mode without a smaller coupling capacitor, and a SAR1 DAC step that starts earlier, are the next steps.
+
+Zero's end disturbed the tracking plates
+   The CI run of commit b0812d4 gave a bottom-plate tracking error of 1.06 mV at ss_hot against 0.3 mV (sampling bench, schematic, 0.15 mV at tt). The plates dipped by 1.3 mV in common mode 17.2 ns into the bench, 1.1 ns after AZ fell: the preamplifier's input transmission gates closed onto the plates only 0.92 ns after AZ (0.56 ns through two inverters of 0.5 um channels, then 0.24 ns to pull the 8 um of input PMOS gate down with a 0.5 um NMOS), and the charge that their channels took from the plates had not yet come back through the top-plate switch when the bench reads the tracking error, 0.5 ns before TRKT falls. The delay inverters now have 0.3 um channels and the driver of the PMOS gates a 1 um NMOS, so the gates close 0.61 ns after AZ at ss_hot and the dip is over by 17.0 ns: 0.085, 0.058 and 0.050 mV at ss_hot, tt and ff_hot_low (signoff sim of sampling, 2026-12-22). The latch-side switches still open 0.35 ns before the input gates at ss_hot, and the offset at ff_hot, where that lead is shortest, gave 5.78 mV at 3 sigma over 10 samples (signoff sim of offset, 2026-12-22).
 
 Residue out of the SAR2 range near full scale
    The first whole signoff run gave an SNDR of 35.8 dB at tt (convert bench, 32 coherent samples at 1.875 MHz, -1 dBFS, schematic). Samples near mid scale are within about 2 LSB of the fitted sine, but samples near either end come out 8 to 14 LSB off with D2 at 0 or 63. In those frames SAR1 ended one step off and the residue that reached SAR2 was beyond 37.5 mV, although a one-step SAR1 error alone leaves it within the redundancy. A DC input of +100 mV converts correctly (D1 = 18, D2 = 37). The errors follow the input amplitude, which points at the large top-plate swings of the first SAR1 trials (SAR1 DAC settling from the input to the start code in the 1.5 ns before the first decision, the comparator's kickback, or charge lost at the top plates). The cause is not found yet, and convert_typ, wake and convert_all stand on the pending list with their figures.
