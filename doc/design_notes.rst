@@ -130,6 +130,9 @@ CI over its bound once the model, logic and flow ran
 
    The model configuration (model and logic at tt with two planted faults) ended 9.6 minutes in and the mdac configuration 28.3 minutes in, each on one core. The cores were busy for the whole run, so the 75 minutes need less work beside the records or cheaper records, and neither the wake records nor the convert record were changed here. The row ci-time on the pending list holds the figure.
 
+CI run of the self-zeroing comparator
+   The CI run of commit 38b6ecc (clean clone, eight cores, from 15:44 UTC on 2026-12-22) took 46.4 minutes, against 81.7 minutes for acd6349, with the same wake and convert record lengths. Read from the run folders' file times, the model configuration ended 5.5 minutes in, the comparator configuration (the offset row at tt over 30 samples and its planted fault) 14.2, the mdac configuration 18.3, the convert bench 34.6 and the four wake records 39.7 to 42.6 minutes in, and the thalix spec check 46.2 minutes in. The cause of the shorter run was not looked for: no bench was made cheaper between the two runs, and the earlier run's machine may have been shared.
+
 Front end
 ---------
 
@@ -237,7 +240,10 @@ Second wake stimulus decided small inputs wrong at the slow corners
 
    With the shorter chain and the faster zero release of the note below, the second stimulus was run again (signoff sim of wake_alt at tt, ss_cold, ss_hot and ff_hot, extracted MDAC, 2026-12-22): one judged decision of 120 went against its input at ss_cold (-1.14 mV at 540.47 ns) and one at ss_hot (-0.69 mV at 540.48 ns), the same decision in both, and none at tt and ff_hot. A replay of comparator 1 alone on the recorded plates, clock and AZ of the ss_cold record (ngspice, gear, 5 ps steps, the run's own corner netlist) repeats the wrong decision and shows two causes. First, the zero keeps a memory of the previous conversion: AZ rises 1.7 ns after TRKT, while the plates still swing by up to 260 mV from the residue to the input, and the preamplifier output then relaxes toward its offset through its 7 kohm load and the latch-side switch in series with the 338 fF coupling capacitor, a slow mode of about 4 ns against a zero of 9.3 ns, so the latch inputs kept 3.7 mV of that swing at the end of the zero, about 0.8 mV at the input. Second, the SAR1 DAC crosses zero only 0.3 ns before the decision at the slow corners, and the preamplifier follows it with about 0.3 ns of lag. With the comparator's input shifted in the replay, its threshold on this decision sat 0.63 mV on the wrong side at ss_cold and 0.31 mV at ss_hot.
 
-   Three cures were tried in the replay and one of them in the whole circuit. Coupling capacitors of 150 fF cut the slow mode and turned the decision right (threshold 0.06 mV on the right side at ss_cold, 0.25 mV at ss_hot), but the smaller ratio to the latch input raised comparator 1's residual offset from 1.76 to 2.24 mV sigma at ss_hot (signoff sim of offset, 10 samples), so they were not kept. A zero that starts with the park line, when SAR2 has taken its residue and before the plates swing, together with the longer 0.72 um output short and 12 um latch-side switches, gave thresholds 0.38 and 0.56 mV on the right side in the replays and met the offset row at every corner over 10 samples (6.3 to 7.7 mV at 3 sigma, comparator residual 1.9 mV sigma), but its wake_alt records decided a -2.77 mV input wrong at ss_cold (1131.10 ns), passed at ss_hot and ff_hot, and stopped on a time step at tt (1175 ns, node vcm), so it was dropped as well and the circuit stays as described above. The row audit-second-stimulus on the pending list holds the figures. A zero that starts with the tracking frame and has a faster slow mode without a smaller coupling capacitor, and a SAR1 DAC step that starts earlier, are the next steps.
+   Three cures were tried in the replay and one of them in the whole circuit. Coupling capacitors of 150 fF cut the slow mode and turned the decision right (threshold 0.06 mV on the right side at ss_cold, 0.25 mV at ss_hot), but the smaller ratio to the latch input raised comparator 1's residual offset from 1.76 to 2.24 mV sigma at ss_hot (signoff sim of offset, 10 samples), so they were not kept. A zero that starts with the park line, when SAR2 has taken its residue and before the plates swing, together with the longer 0.72 um output short and 12 um latch-side switches, gave thresholds 0.38 and 0.56 mV on the right side in the replays and met the offset row at every corner over 10 samples (6.3 to 7.7 mV at 3 sigma, comparator residual 1.86 to 2.15 mV sigma), but its wake_alt records decided a -2.77 mV input wrong at ss_cold (1131.10 ns), passed at ss_hot and ff_hot, and stopped on a time step at tt (1175 ns, node vcm), so it was dropped as well and the circuit stays as described above. The row audit-second-stimulus on the pending list holds the figures. A zero that starts with the tracking frame and has a faster slow mode without a smaller coupling capacitor, and a SAR1 DAC step that starts earlier, are the next steps.
+
+Parts of the offset with the zero as in a conversion
+   In the CI run of commit 38b6ecc the offset bench, which takes comparator 1's trip after a zero phase with its inputs on VCM, a dummy decision and a warm-up conversion, as the sequencer drives it, gave over 30 samples at each corner a residual trip of comparator 1 of 1.42, 1.30, 1.55, 1.49 and 1.53 mV sigma at tt, ss_cold, ss_hot, ff_hot and ff_hot_low, an MDAC input zero of 1.86, 1.94, 1.92, 1.86 and 2.00 mV sigma, and 2.21 to 2.37 mV sigma together, 6.64 to 7.24 mV at 3 sigma against the 12 mV of the row. Every sample stayed within the design target of 9 mV (the least margin 2.0 mV, at ff_hot_low), and k times 18.75 mV at the trim codes was 13.03 to 14.82 mV. The comparator's residual is above the 1.2 mV sigma that the offset budget gives it. The residual was not split into its parts by measurement here. The notes above name the latch offset divided by the preamplifier gain of about 4.5 and the part of the stored offset that the output short undoes before each decision, and hand runs of the offset bench at ss_hot over 10 samples showed the weight of the coupling capacitor against the latch input (1.76 mV sigma with 338 fF, 2.24 mV with 150 fF, the latter with a longer output short as well). The MDAC's share is within its 2.7 mV.
 
 Zero's end disturbed the tracking plates
    The CI run of commit b0812d4 gave a bottom-plate tracking error of 1.06 mV at ss_hot against 0.3 mV (sampling bench, schematic, 0.15 mV at tt). The plates dipped by 1.3 mV in common mode 17.2 ns into the bench, 1.1 ns after AZ fell: the preamplifier's input transmission gates closed onto the plates only 0.92 ns after AZ (0.56 ns through two inverters of 0.5 um channels, then 0.24 ns to pull the 8 um of input PMOS gate down with a 0.5 um NMOS), and the charge that their channels took from the plates had not yet come back through the top-plate switch when the bench reads the tracking error, 0.5 ns before TRKT falls. The delay inverters now have 0.3 um channels and the driver of the PMOS gates a 1 um NMOS, so the gates close 0.61 ns after AZ at ss_hot and the dip is over by 17.0 ns: 0.085, 0.058 and 0.050 mV at ss_hot, tt and ff_hot_low (signoff sim of sampling, 2026-12-22). The latch-side switches still open 0.35 ns before the input gates at ss_hot, and the offset at ff_hot, where that lead is shortest, gave 5.78 mV at 3 sigma over 10 samples (signoff sim of offset, 2026-12-22).

@@ -155,8 +155,8 @@ The architecture was reviewed before design work by reviewers who had only the r
    * - 29
      - In a wake record at ss_cold with another input frequency and phase, comparator 1 decided one of 163 decisions against a +2.14 mV input, because the StrongARM kicks the top plates at its clock edge after two large decisions of the same sign.
      - risk
-     - The top plates are to be isolated from the kickback (a preamplifier, which the offset needs anyway, or neutralisation capacitors) with the next offset attempt. Until then the audit is also run on a second wake stimulus at every corner outside CI.
-     - make audit with its second wake stimulus, recorded in the design notes; the offset work.
+     - Comparator 1 has a preamplifier ahead of its latch, which isolates the top plates from the latch's kick (row kickback: 0.12 to 0.17 mV at the plates). The audit is also run on a second wake stimulus at every corner outside CI. That stimulus still finds one decision of 120 against its input at ss_cold (-1.14 mV) and one at ss_hot (-0.69 mV), no longer from the kick but from a memory of the previous conversion in the zero and the preamplifier's lag behind the late SAR1 DAC step, so the case stays open (row audit-second-stimulus on the pending list, tries in the design notes).
+     - make audit with its second wake stimulus, recorded in the design notes; row kickback; a replay of the failing decision on comparator 1 alone, recorded in the design notes.
    * - 30
      - The search measures the 15 to 16 step, the MSB carry, where every SAR1 capacitor switches. It sets the residue gain right for the transition with the largest DAC mismatch and off by the carry error for the other 30. Over 30 draws of the SAR1 units in the model at ff_hot, the searched code gave 0.32 dB less SNDR than the best code of the same draw on average and up to 2.1 dB less (56.17 dB at code 4 against 58.27 dB at code 8). At tt the CI's draw gave 69.1 dB SFDR at the searched code 14 and 70.4 dB at code 17, so the stretch row sfdr is lost to the search and not to the circuit.
      - risk

@@ -10,7 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+# the wake records run at four corners, the calibration sweep at five
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CAL_CORNERS = CORNERS + ["ff_hot_low"]
 
 
 def table(kind, path):
@@ -61,7 +63,7 @@ def wake(run, path):
 
 def gains(run, path):
     fig, axes = figure()
-    for corner in CORNERS:
+    for corner in CAL_CORNERS:
         rows = table("gains", f"{run}/spec/cal_sweep/{corner}")
         axes.plot(column(rows, "code", int), column(rows, "gain"), marker=".", linewidth=0.8, label=corner)
     axes.axhline(4.0, color="black", linewidth=0.6)

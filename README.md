@@ -32,50 +32,53 @@ Comparator 1 is a preamplifier ahead of a StrongARM latch that stores its own of
 
 ## Results
 
-Every figure below comes from the CI run of commit acd6349 from 22:39 UTC on 2026-12-21 (`.ci/run` on a clean clone, `make test`), which gave the same transistor figures as the runs of db0eb03 and 071a537 before it. In it every bench that includes the MDAC simulated its extracted layout and every other block its schematic with estimated wire loads, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). Rows not met are in `signoff/pending` with their figures.
+Every figure below comes from the CI run of commit 38b6ecc from 15:44 UTC on 2026-12-22 (`.ci/run` on a clean clone, `make test`). In it every bench that includes the MDAC simulated its extracted layout and every other block its schematic with estimated wire loads, unless the bench column says otherwise. Whole-circuit decks integrate with gear, and their figures count because the decision audit of both comparators passed on every record (rows audit_wake1, audit_wake2, audit_convert1 and audit_convert2). The whole-circuit records do not run at ff_hot_low. Rows not met are in `signoff/pending` with their figures: at ff_hot_low the MDAC's distortion and gain (mdac_thd, cal_best, cal_spare, and through them sndr and search_error) and the top-plate leak (sampling_settle).
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| MDAC THD, +-37.5 mV at 2 MHz (dB) | at most -48 | -58.2 | -50.0 | -59.5 | -54.0 | mdac_thd |
-| MDAC settling tau (ns) | at most 4 | 2.44 | 2.96 | 2.44 | 2.03 | mdac_thd |
-| MDAC and bias power (uW) | about 400 | 498 | 300 | 471 | 789 | mdac_thd |
-| calibration step (%) | at most 2 | 1.07 | 1.15 | 1.06 | 0.96 | cal_sweep |
-| best calibration code error (%) | at most 1 | 0.07 | 0.03 | 0.23 | 0.16 | cal_sweep |
-| best calibration code | | 17 | 25 | 14 | 7 | cal_sweep |
-| spare calibration codes | at least 2 | 14 | 6 | 14 | 7 | cal_sweep |
-| residue gain at codes 0 and 31 | | 4.61, 3.62 | 4.90, 3.83 | 4.51, 3.52 | 4.25, 3.36 | cal_sweep |
-| residue memory after overload (%) | | 0.00 | -0.01 | -0.04 | 0.01 | cal_sweep |
-| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 20.0 | 20.3 | 23.0 | 19.1 | offset |
-| comparator 1 resolve time, 0.5 mV (ns) | at most 1.2 | 0.50 | 0.82 | 0.73 | 0.37 | comparator |
-| comparator 2 resolve time, 1 mV over 0.60 to 0.85 V (ns) | at most 1.2 | 0.52 | 0.81 | 0.74 | 0.39 | comparator2 |
-| bottom-plate tracking error at 12 ns (mV) | at most 0.3 | 0.005 | 0.019 | 0.014 | 0.003 | sampling |
-| SAR1 DAC settling error at 1.5 ns (mV) | at most 0.3 | 0.049 | 0.118 | 0.142 | 0.026 | sampling |
-| bootstrap gate-source voltage above VDDA (V) | at most 0.1 | 0.021 | 0.026 | 0.026 | 0.021 | sampling |
-| SAR2 top plate when comparator 2 fires, first step (LSB) | at most 0.25 | 0.0004 | 0.0001 | 0.0008 | 0.0008 | sar2_settle |
-| last calibration park gate off before TRKT falls (ns) | at least 1 | 2.48 | 2.24 | 2.21 | 2.64 | park_order |
-| bias start-up (ns) | at most 200 | 43.5 | 62.9 | 71.9 | 37.6 | bias |
-| largest code error, 16 samples from 400 ns after PD release (LSB) | at most 4 | 0.41 | 0.58 | 0.41 | 0.49 | wake |
-| SINAD of the same record, three-parameter fit (dB) | at least 56 | 62.17 | 58.33 | 62.17 | 61.53 | wake |
-| SNDR, 32 coherent samples at 1.875 MHz in two records of 16, -1 dBFS (dB) | at least 56 | 60.65 | | | | convert |
-| SFDR and HD3 of the same record (dB) | | 68.5, -69.1 | | | | convert |
-| active power, all supply, reference and VCM pins, with thalix_cal (mW) | at most 1.4 | 0.871 | | | | convert (core 0.842, thalix_cal 0.028) |
-| frames with D1 not equal to the forced code | 0 | 0 | | | | convert (forced-code record) |
-| power-down current, clock running, with thalix_cal (uA) | at most 5 | | | | 4.10 | pd |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_low | bench |
+|---|---|---|---|---|---|---|---|
+| MDAC THD, +-37.5 mV at 2 MHz (dB) | at most -48 | -58.2 | -50.0 | -59.5 | -54.0 | -43.7, not met | mdac_thd |
+| MDAC settling tau (ns) | at most 4 | 2.44 | 2.96 | 2.44 | 2.03 | 1.91 | mdac_thd |
+| MDAC and bias power (uW) | about 400 | 498 | 300 | 471 | 789 | 667 | mdac_thd |
+| calibration step (%) | at most 2 | 1.00 | 1.07 | 1.01 | 0.91 | 0.76 | cal_sweep |
+| best calibration code error (%) | at most 1 | 0.34 | 0.21 | 0.10 | 0.40 | 9.63, not met | cal_sweep |
+| best calibration code | | 13 | 21 | 11 | 4 | 0 | cal_sweep |
+| spare calibration codes | at least 2 | 13 | 10 | 11 | 4 | 0, not met | cal_sweep |
+| residue gain at codes 0 and 31 | | 4.47, 3.53 | 4.75, 3.74 | 4.40, 3.45 | 4.12, 3.28 | 3.61, 2.90 | cal_sweep |
+| residue memory after overload (%) | | 0.00 | -0.01 | -0.05 | 0.01 | -0.06 | cal_sweep |
+| comparator 1 offset and MDAC input zero, 3 sigma of 30 samples (mV) | at most 12 | 6.76 | 7.07 | 7.05 | 6.64 | 7.24 | offset |
+| k 18.75 mV at the trim code (mV) | at least 12 | 13.65 | 13.03 | 14.12 | 14.36 | 14.82 | redundancy |
+| comparator 1 resolve time, 0.5 mV (ns) | at most 1.2 | 0.74 | 0.95 | 1.05 | 0.64 | 0.73 | comparator |
+| comparator 1 kick at the top plates, small decisions after large ones (mV) | at most 0.2 | 0.168 | 0.123 | 0.172 | 0.163 | 0.073 | kickback |
+| comparator 2 resolve time, 1 mV over 0.60 to 0.85 V (ns) | at most 1.2 | 0.52 | 0.81 | 0.74 | 0.39 | 0.45 | comparator2 |
+| bottom-plate tracking error at 12 ns (mV) | at most 0.3 | 0.058 | 0.193 | 0.085 | 0.024 | 0.050 | sampling |
+| SAR1 DAC settling error at 1.5 ns (mV) | at most 0.3 | 0.006 | 0.103 | 0.106 | 0.047 | 0.725, not met | sampling |
+| bootstrap gate-source voltage above VDDA (V) | at most 0.1 | 0.021 | 0.026 | 0.026 | 0.021 | 0.019 | sampling |
+| SAR2 top plate when comparator 2 fires, first step (LSB) | at most 0.25 | 0.0004 | 0.0001 | 0.0008 | 0.0008 | 0.0006 | sar2_settle |
+| last calibration park gate off before TRKT falls (ns) | at least 1 | 2.47 | 2.24 | 2.22 | 2.64 | 2.56 | park_order |
+| bias start-up (ns) | at most 200 | 43.5 | 62.9 | 71.9 | 37.6 | 47.4 | bias |
+| largest code error, 16 samples from 400 ns after PD release (LSB) | at most 4 | 0.42 | 0.56 | 0.41 | 0.49 | | wake |
+| SINAD of the same record, three-parameter fit (dB) | at least 56 | 62.16 | 58.37 | 62.17 | 61.53 | | wake |
+| SNDR, 32 coherent samples at 1.875 MHz in two records of 16, -1 dBFS (dB) | at least 56 | 61.03 | | | | | convert |
+| SFDR and HD3 of the same record (dB) | | 68.8, -71.4 | | | | | convert |
+| active power, all supply, reference and VCM pins, with thalix_cal (mW) | at most 1.4 | 1.032 | | | | | convert (core 1.004, thalix_cal 0.028) |
+| frames with D1 not equal to the forced code | 0 | 0 | | | | | convert (forced-code record) |
+| power-down current, clock running, with thalix_cal (uA) | at most 5 | | | | 4.17 | | pd |
 
 The model, logic and flow figures of the same run follow (extracted MDAC, nominal models, model seed 1 for the model's own draws).
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| SNDR at 2 MHz, -1 dBFS, 8192 samples, searched code (dB) | at least 56 | 57.54 | 57.06 | 57.35 | 56.94 | model |
-| SFDR of the same record (dB) | at least 70, stretch | 69.01 | 68.39 | 68.70 | 68.47 | model |
-| SNDR at 9.7 MHz (dB) | at least 56, stretch | 57.44 | 57.00 | 57.44 | 57.01 | model |
-| model residue gain against the transistors at the searched code (%) | at most 1 | 0.29 | 0.13 | 0.17 | 0.01 | model |
-| largest gain error left by the search, offset swept across one SAR2 code (%) | at most 1.6 | 1.00 | 0.60 | 0.72 | 1.20 | model |
-| searched calibration code | | 14 | 21 | 11 | 5 | model |
-| failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic |
-| routing, DRC and antenna violations of thalix_cal, setup and hold slack with a 5% derate (ns) | 0, at least 0 | 0, 0.93, 0.12 | | | | flow |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_low | bench |
+|---|---|---|---|---|---|---|---|
+| SNDR at 2 MHz, -1 dBFS, 8192 samples, searched code (dB) | at least 56 | 57.83 | 57.60 | 57.47 | 57.84 | 50.97, not met | model |
+| SFDR of the same record (dB) | at least 70, stretch | 68.89 | 68.48 | 69.11 | 69.16 | 62.52 | model |
+| SNDR at 9.7 MHz (dB) | at least 56, stretch | 57.87 | 57.43 | 57.32 | 57.70 | 50.96 | model |
+| model residue gain against the transistors at the searched code (%) | at most 1 | 0.19 | 0.11 | 0.02 | 0.04 | 0.26 | model |
+| largest gain error left by the search, offset swept across one SAR2 code (%) | at most 1.6 | 1.22 | 1.03 | 0.71 | 0.89 | 11.31, not met | model |
+| searched calibration code | | 11 | 18 | 8 | 2 | 0 | model |
+| comparator 1 noise, input-referred estimate (uV rms) | | 660 | 600 | 736 | 670 | 676 | model |
+| failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | | | logic |
+| routing, DRC and antenna violations of thalix_cal, setup and hold slack with a 5% derate (ns) | 0, at least 0 | 0, 0.93, 0.12 | | | | | flow |
 
-The MDAC's own configuration gave the same mdac_thd figures on the same extraction, with DRC clean, LVS matched and an area of 25 358 um2, and it caught both of its planted faults: an open calibration unit in the drawing (lvs) and a shorted degeneration resistor in the schematic and the drawing (mdac_thd of -28.9 to -40.5 dB on the extraction of the patched drawing). The sequencer rows were met (no phase-line pulse under 1 ns, 1.54 to 1.56 ns from the sampling edge to the first decision, a 12.3 ns tracking window and a 50 ns strobe period after an illegal start). The wake codes at tt and ss_hot are the same 16 codes, with calibration codes 17 and 14. The convert record's two halves had strobe times within 1.08 ps. The offset figure at ss_hot is over 28 samples, because two samples there stopped on a time step at top1p, and signoff therefore prints the row as not measured. The offset bench takes the comparator's trip from a clocked ramp on the comparator alone and the MDAC's input zero from a dc sweep of the same sample. The offset row is not met, and the three attempts at it are described in the design notes with the reasons that none is in the circuit yet. The model's fixed mismatch draw has a SAR1 carry error of -2.1% (about 2.6 sigma), so its searched codes lie below the transistor trim codes, and its SFDR misses the 70 dB of the stretch row by 1 to 1.6 dB.
+Comparator 1 stores its own offset in every conversion. Over the 30 samples of each corner the offset bench gave comparator 1's residual trip 1.30 to 1.55 mV sigma and the MDAC's input zero 1.86 to 2.00 mV sigma, 2.21 to 2.37 mV sigma together, so the row holds at 6.6 to 7.2 mV at 3 sigma against its 12 mV, and every sample stayed within the design target of 9 mV (at least 2.0 mV inside it, at ff_hot_low). The comparator's residual is above the 1.2 mV sigma that the offset budget gives it, and the MDAC's input zero is within its 2.7 mV. The comparator's own configuration repeated the offset row at tt (6.76 mV) and caught its planted fault, zero switches left open (15.55 mV at 3 sigma). The MDAC's own configuration gave the same mdac_thd figures on the same extraction, with DRC clean, LVS matched and an area of 25 358 um2, caught its open calibration unit (lvs), and cannot catch its shorted degeneration resistor while mdac_thd misses at ff_hot_low without it, which stands on the pending list. The model configuration caught both of its planted faults. The sequencer rows were met (no phase-line pulse under 1 ns, AZ included, 1.30 to 1.42 ns from the sampling edge to the first decision on the sample, a 12.3 ns tracking window and a 50 ns strobe period after an illegal start). The convert record's two halves had strobe times within 0.84 ps. The active power is 1.032 mW, against 0.871 mW in the CI run of acd6349 before comparator 1 had its preamplifier, zero and dummy decision; the preamplifier's own share was not measured apart. The model's fixed mismatch draw has a SAR1 carry error of -2.1% (about 2.6 sigma), so its searched codes lie below the transistor trim codes, and its SFDR misses the 70 dB of the stretch row by 0.8 to 1.5 dB. The second wake stimulus of `make audit`, run outside CI, still finds one comparator 1 decision of 120 against its input at ss_cold and at ss_hot (pending row audit-second-stimulus, design notes).
 
 The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl`. Both configurations simulate its extraction: `signoff/mdac.toml` (kind analog) also checks its DRC and LVS, and every bench of `signoff/thalix.toml` that includes the MDAC simulates the extracted netlist, while the other blocks are schematics with estimated wire loads. In the whole-circuit records thalix_cal is not simulated. Its outputs toward the analog are constant once it has calibrated, so the benches drive CAL from the trim search's code with FORCE and HOLD low, and form DOUT from D1 and D2 themselves. Its gate netlist runs in the pd bench and, driven by the strobe and codes of the first convert record, in a gate-level power run whose figure the convert bench adds to its power. Its timing against the sequencer is shown by the forced-code record on the transistors and by the logic bench around the model.
 
@@ -99,7 +102,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make model-draws` | runs the model bench over 30 mismatch samples at ss_hot and writes, for each draw, the SNDR at the searched code and at the best code within four codes of it, the largest loss and the spread of the search error to `build/model_draws.txt` |
 | `make plots RUN=... MODEL=...` | draws the datasheet's plots from a signoff run folder and a model bench run |
 
-`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac, model and comparator configurations on one each, side by side. On commit acd6349, the last run, it took 81.7 minutes (4900 s) on this machine's eight cores, against 69.0 minutes on 071a537 before the model, logic and flow benches, so it misses the 75 minutes that this work allows for them and stands on the pending list. It stays within the 100 minutes of the plan and the 120 minutes that a landing allows. The four wake records are the tail: each is 24.8 conversions of the whole circuit at about 135 s of one core a conversion alone (a profile run on the extracted MDAC, in the design notes), and with more runs sharing the cores they took 170 to 190 s a conversion and ended 72.8 to 81.3 minutes in, against 68.8 minutes before. The convert bench ended 56.8 minutes in, the model configuration 9.6 minutes in and the mdac configuration 28.3 minutes in. Each bench's minutes of that run are in the design notes.
+`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac, model and comparator configurations on one each, side by side. On commit 38b6ecc, the last run, it took 46.4 minutes (2786 s) on this machine's eight cores, within the 95 minutes allowed, against 81.7 minutes on acd6349. The four wake records were again the tail and ended 39.7 to 42.6 minutes in, the convert bench 34.6 minutes in, the model configuration 5.5, the comparator configuration 14.2 and the mdac configuration 18.3 minutes in, read from the run folders' file times. The wake records were not changed between the two runs, so the difference is not in their length; the earlier run's per-bench minutes are in the design notes.
 
 ## Layout of the repository
 
