@@ -83,7 +83,7 @@ The codes of a sample appear at the second rising edge of STB after the sample i
 Comparator 1
 ------------
 
-Comparator 1 is a resistively loaded preamplifier with a gain of about 4.5 ahead of a StrongARM latch. It zeroes its own offset in every conversion, and no offset is trimmed. While the zero line AZ is high, from the middle of phase 0 to the middle of phase 3, the preamplifier's inputs leave the top plates for VCM through the comparator's own switches and the latch inputs sit on VCM, so the coupling capacitors between them store the preamplifier's offset and the tracking top plates never reach the stored value. The zero ends before TRKT releases the top plates. The preamplifier's outputs are shorted for about 1 ns after every decision, through the latch's reset kick and the large part of the DAC step, and the sequencer clocks one dummy decision in phase 2, so that the stored offset is taken after the same short as every decision. The audit counts that dummy decision apart. In power-down the comparator is held in its zero and draws no current. Its residual offset, mostly the latch offset divided by the preamplifier gain and what the output short leaves of the stored value, is 1.30 to 1.55 mV sigma over 30 mismatch samples at each corner (offset bench, CI run of 38b6ecc).
+Comparator 1 is a resistively loaded preamplifier with a gain of about 4.5 ahead of a StrongARM latch. It zeroes its own offset in every conversion, and no offset is trimmed. While the zero line AZ is high, from the middle of phase 0 to the middle of phase 3, the preamplifier's inputs leave the top plates for VCM through the comparator's own switches and the latch inputs sit on VCM, so the coupling capacitors between them store the preamplifier's offset and the tracking top plates never reach the stored value. The zero ends before TRKT releases the top plates. The preamplifier's outputs are shorted for about 1 ns after every decision, through the latch's reset kick and the large part of the DAC step, and the sequencer clocks one dummy decision in phase 2, so that the stored offset is taken after the same short as every decision. The audit counts that dummy decision apart. The preamplifier draws 134 uW at tt (a hand run of the comparator alone with its inputs on VCM and no clock, schematic). In power-down the comparator is held in its zero and draws 8 nW. Its residual offset, mostly the latch offset divided by the preamplifier gain and what the output short leaves of the stored value, is 1.30 to 1.55 mV sigma over 30 mismatch samples at each corner (offset bench, CI run of 38b6ecc).
 
 Calibration
 -----------

@@ -78,7 +78,7 @@ The model, logic and flow figures of the same run follow (extracted MDAC, nomina
 | failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | | | logic |
 | routing, DRC and antenna violations of thalix_cal, setup and hold slack with a 5% derate (ns) | 0, at least 0 | 0, 0.93, 0.12 | | | | | flow |
 
-Comparator 1 stores its own offset in every conversion. Over the 30 samples of each corner the offset bench gave comparator 1's residual trip 1.30 to 1.55 mV sigma and the MDAC's input zero 1.86 to 2.00 mV sigma, 2.21 to 2.37 mV sigma together, so the row holds at 6.6 to 7.2 mV at 3 sigma against its 12 mV, and every sample stayed within the design target of 9 mV (at least 2.0 mV inside it, at ff_hot_low). The comparator's residual is above the 1.2 mV sigma that the offset budget gives it, and the MDAC's input zero is within its 2.7 mV. The comparator's own configuration repeated the offset row at tt (6.76 mV) and caught its planted fault, zero switches left open (15.55 mV at 3 sigma). The MDAC's own configuration gave the same mdac_thd figures on the same extraction, with DRC clean, LVS matched and an area of 25 358 um2, caught its open calibration unit (lvs), and cannot catch its shorted degeneration resistor while mdac_thd misses at ff_hot_low without it, which stands on the pending list. The model configuration caught both of its planted faults. The sequencer rows were met (no phase-line pulse under 1 ns, AZ included, 1.30 to 1.42 ns from the sampling edge to the first decision on the sample, a 12.3 ns tracking window and a 50 ns strobe period after an illegal start). The convert record's two halves had strobe times within 0.84 ps. The active power is 1.032 mW, against 0.871 mW in the CI run of acd6349 before comparator 1 had its preamplifier, zero and dummy decision; the preamplifier's own share was not measured apart. The model's fixed mismatch draw has a SAR1 carry error of -2.1% (about 2.6 sigma), so its searched codes lie below the transistor trim codes, and its SFDR misses the 70 dB of the stretch row by 0.8 to 1.5 dB. The second wake stimulus of `make audit`, run outside CI, still finds one comparator 1 decision of 120 against its input at ss_cold and at ss_hot (pending row audit-second-stimulus, design notes).
+Comparator 1 stores its own offset in every conversion. Over the 30 samples of each corner the offset bench gave comparator 1's residual trip 1.30 to 1.55 mV sigma and the MDAC's input zero 1.86 to 2.00 mV sigma, 2.21 to 2.37 mV sigma together, so the row holds at 6.6 to 7.2 mV at 3 sigma against its 12 mV, and every sample stayed within the design target of 9 mV (at least 2.0 mV inside it, at ff_hot_low). The comparator's residual is above the 1.2 mV sigma that the offset budget gives it, and the MDAC's input zero is within its 2.7 mV. The comparator's own configuration repeated the offset row at tt (6.76 mV) and caught its planted fault, zero switches left open (15.55 mV at 3 sigma). The MDAC's own configuration gave the same mdac_thd figures on the same extraction, with DRC clean, LVS matched and an area of 25 358 um2, caught its open calibration unit (lvs), and cannot catch its shorted degeneration resistor while mdac_thd misses at ff_hot_low without it, which stands on the pending list. The model configuration caught both of its planted faults. The sequencer rows were met (no phase-line pulse under 1 ns, AZ included, 1.30 to 1.42 ns from the sampling edge to the first decision on the sample, a 12.3 ns tracking window and a 50 ns strobe period after an illegal start). The convert record's two halves had strobe times within 0.84 ps. The active power is 1.032 mW, against 0.871 mW in the CI run of acd6349 before comparator 1 had its preamplifier, zero and dummy decision; the preamplifier alone draws 134 uW at tt and 8 nW in power-down (a hand run of the comparator with its inputs on VCM and no clock, schematic, 2026-12-22). The model's fixed mismatch draw has a SAR1 carry error of -2.1% (about 2.6 sigma), so its searched codes lie below the transistor trim codes, and its SFDR misses the 70 dB of the stretch row by 0.8 to 1.5 dB. The second wake stimulus of `make audit`, run outside CI, still finds one comparator 1 decision of 120 against its input at ss_cold and at ss_hot (pending row audit-second-stimulus, design notes).
 
 The crossed target (`make crossed`) runs each block's shortest bench at eight crossings of supply, temperature and process outside CI, and its last run is recorded in the design notes. The MDAC is drawn by `layout/mdac.tcl`. Both configurations simulate its extraction: `signoff/mdac.toml` (kind analog) also checks its DRC and LVS, and every bench of `signoff/thalix.toml` that includes the MDAC simulates the extracted netlist, while the other blocks are schematics with estimated wire loads. In the whole-circuit records thalix_cal is not simulated. Its outputs toward the analog are constant once it has calibrated, so the benches drive CAL from the trim search's code with FORCE and HOLD low, and form DOUT from D1 and D2 themselves. Its gate netlist runs in the pd bench and, driven by the strobe and codes of the first convert record, in a gate-level power run whose figure the convert bench adds to its power. Its timing against the sequencer is shown by the forced-code record on the transistors and by the logic bench around the model.
 
