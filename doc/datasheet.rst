@@ -1,9 +1,9 @@
 Thalix datasheet
 ================
 
-Thalix is a 10-bit, 20 MS/s pipelined-SAR ADC hard macro in IHP SG13G2, built from 1.2 V sg13_lv devices for the low-IF receiver of a duty-cycled 2.4 GHz radio. A 5-bit SAR samples the input on the bottom plates of its capacitor DAC. Its residue, attenuated on the top plates by a calibration capacitor array, is amplified by an open-loop resistive MDAC with a residue gain of 4 and converted by a 6-bit SAR while the first SAR takes the next sample. The logic block thalix_cal searches the calibration code after reset, keeps it through power-down and forms the output code.
+Thalix is a 10-bit, 20 MS/s pipelined-SAR ADC hard macro in IHP SG13G2, built from 1.2 V sg13_lv devices for the low-IF receiver of a duty-cycled 2.4 GHz radio. A 5-bit SAR samples the input on the bottom plates of its capacitor DAC. Its residue, attenuated on the top plates by a calibration capacitor array, is amplified by an open-loop resistive MDAC with a residue gain of 4 and converted by a 6-bit SAR while the first SAR takes the next sample. The logic block thalix_cal searches the calibration code after reset, keeps it through power-down (the code is right only near the temperature and supply at which it was searched) and forms the output code.
 
-The macro converts from a 320 MHz clock, 16 clock periods a sample. It has no feedback amplifier and one self-biased block, a constant-gm bias with a start-up leg. Power-down stops the internal clock while the external clock keeps running, and the samples taken from 400 ns after PD falls are converted within 0.6 LSB of a fitted sine at every corner.
+The macro converts from a 320 MHz clock, 16 clock periods a sample. It has no feedback amplifier and one self-biased block, a constant-gm bias with a start-up leg. Power-down stops the internal clock while the external clock keeps running. At tt, ss_cold, ss_hot and ff_hot, the four corners at which the wake record runs, the samples taken from 400 ns after PD falls are converted within 0.6 LSB of a fitted sine. At ff_hot_low they are not, because no calibration code reaches a residue gain of 4 there.
 
 Ports
 -----
@@ -90,7 +90,11 @@ Calibration
 
 The residue gain is the MDAC's gain times the top-plate attenuation k, which falls as CAL rises because each calibration unit that is switched on loads the top plates. The array is 5 bits of identical unit cells, each a 14.9 fF MIM capacitor with its own park switch, and one code step changes the residue gain by about 1%. Over the four corners tt, ss_cold, ss_hot and ff_hot the gain of code 0 lies between 4.12 and 4.75 and that of code 31 between 3.28 and 3.74 (figure below), so each of them reaches 4 with spare codes on both sides. At ff_hot_low (ff, 1.14 V, 85 C) the MDAC's gain falls, code 0 gives only 3.61, and no code reaches 4; that corner is not met yet (cal_best, cal_spare, and with them the model's SNDR and search error there).
 
-thalix_cal starts the search when RST_N and PD are both released, with the input held at its common mode, and first ignores 16 strobes so that no wake-up conversion counts. A trial converts one sample with the first SAR forced to 15 and converts the same sample again forced to 16, and it sums the difference of the two D2 codes, the gap, over 8 such pairs. A gain of 4 gives a gap of 32. A binary search over CAL[4:0] keeps each trial bit while the summed gap is over 256. CAL then walks up one code a trial across the codes whose summed gap reads exactly 256, and ends in the middle of them, after which CAL_DONE rises and FORCE and HOLD stay low. CAL changes only between trials. PD during the search clears the trial in progress and the 16-strobe wait, and keeps CAL and the search position. RST_N resets CAL to 16.
+thalix_cal starts the search when RST_N and PD are both released, with both inputs held at VCM, and first ignores 16 strobes so that no wake-up conversion counts. A trial converts one sample with the first SAR forced to 15 and converts the same sample again forced to 16, and it sums the difference of the two D2 codes, the gap, over 8 such pairs. A gain of 4 gives a gap of 32. A binary search over CAL[4:0] keeps each trial bit while the summed gap is over 256. CAL then walks up one code a trial across the codes whose summed gap reads exactly 256, and ends in the middle of them, after which CAL_DONE rises and FORCE and HOLD stay low. CAL changes only between trials. PD during the search clears the trial in progress and the 16-strobe wait, and keeps CAL and the search position. RST_N resets CAL to 16.
+
+While the search runs, the differential input must stay well within half a first-stage step (18.75 mV) of zero, less the offsets of the MDAC and the second SAR: referred to the input, the two residues of a trial sit 18.75 mV either side of the middle of the second SAR's range, shifted by the input, and that range ends 37.5 mV either side of its middle, so a larger input takes one residue out of it, D2 clips, the gap reads short and the search ends far from gain 4.
+
+The residue gain at a held code moves with temperature and supply (at code 0 the cal_sweep bench gives 4.75 at ss_cold and 4.40 at ss_hot, which differ only in temperature, and 4.12 at ff_hot and 3.61 at ff_hot_low, which differ only in supply; extracted MDAC, CI run of 38b6ecc), and thalix_cal does not track them, so the code is right only near the temperature and supply at which it was searched. After the temperature moves a new search is needed (RST_N low, then released with both inputs at VCM as above). The SNDR figures below were taken with the code searched at each corner, and periodic recalibration is not part of this release.
 
 The gap of two quantized codes is uncertain by one code, 3.1% of gain, so the search resolution is +-1.6%. Averaging conversions of a held sample removes noise but not this quantization. When the offsets place both residues near the middle of their SAR2 code steps and the noise at SAR2 is small, a binary search alone reads a gap of exactly 32 for any gain within about 3% of 4, and the model showed it stopping 2.5% high at ss_hot. The band of codes that read 32 is centred on gain 4, so the walk to its middle recovers the lost resolution. The model runs the search again with an offset at the SAR2 input swept in 8 steps across one SAR2 code, with its noise estimate on, and the largest gain error that the search leaves is 1.22, 1.03, 0.71 and 0.89% at tt, ss_cold, ss_hot and ff_hot, within the stated +-1.6%, and 11.3% at ff_hot_low, where it ends at code 0. The 15 to 16 step uses every first-SAR capacitor, so their mismatch moves the result as well. The model's fixed mismatch draw has a carry error of -2.1% (about 2.6 sigma), which is why it settles on codes 11, 18, 8 and 2 while the transistor trim search, which has no mismatch, picks 13, 21, 11 and 4 (CI run of 38b6ecc).
 
@@ -99,7 +103,7 @@ In the whole-circuit records thalix_cal is not simulated at transistor level. On
 Power-down and wake-up
 ----------------------
 
-PD high stops the internal clock at its first gate, resets the counter and the release synchroniser, opens the sampling switches, turns the bias and the MDAC off and parks every DAC bottom plate on a reference. The external clock may keep running, and thalix_cal keeps its code on VDDD. After PD falls the counter starts at phase 0 after two clock edges, the bias starts within 72 ns at every corner, and the samples taken from 400 ns on are within 0.56 LSB of a fitted sine (figure below).
+PD high stops the internal clock at its first gate, resets the counter and the release synchroniser, opens the sampling switches, turns the bias and the MDAC off and parks every DAC bottom plate on a reference. The external clock may keep running, and thalix_cal keeps its code on VDDD. After PD falls the counter starts at phase 0 after two clock edges, the bias starts within 72 ns at every corner, and at tt, ss_cold, ss_hot and ff_hot, the four corners at which the wake record runs, the samples taken from 400 ns on are within 0.56 LSB of a fitted sine (figure below). At ff_hot_low the samples are not within 0.6 LSB, because no calibration code reaches a residue gain of 4 there and the output code jumps at every transition of the first SAR.
 
 Performance
 -----------

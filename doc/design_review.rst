@@ -197,3 +197,8 @@ The architecture was reviewed before design work by reviewers who had only the r
      - risk
      - The budget is stated at the smallest k in use. Comparator 1 and the MDAC together are held to 9 mV at 3 sigma (comparator residual 1.2 mV and MDAC 2.7 mV sigma), 13.5 mV in all.
      - The offset bench's design target beside its figure, and row offset_redundancy, which gives k times 18.75 mV at the corner's trim code.
+   * - 38
+     - The datasheet claimed wake-up within 0.6 LSB at every corner, and gave no search input bound and nothing on temperature.
+     - risk
+     - Names the four wake corners, a differential input well within 18.75 mV, a new search after temperature moves.
+     - Datasheet.
