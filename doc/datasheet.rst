@@ -94,7 +94,7 @@ thalix_cal starts the search when RST_N and PD are both released, with both inpu
 
 While the search runs, the differential input must stay well within half a first-stage step (18.75 mV) of zero, less the offsets of the MDAC and the second SAR: referred to the input, the two residues of a trial sit 18.75 mV either side of the middle of the second SAR's range, shifted by the input, and that range ends 37.5 mV either side of its middle, so a larger input takes one residue out of it, D2 clips, the gap reads short and the search ends far from gain 4.
 
-The residue gain at a held code moves with temperature and supply (at code 0 the cal_sweep bench gives 4.75 at ss_cold and 4.40 at ss_hot, which differ only in temperature, and 4.12 at ff_hot and 3.61 at ff_hot_low, which differ only in supply; extracted MDAC, CI run of 38b6ecc), and thalix_cal does not track them, so the code is right only near the temperature and supply at which it was searched. After the temperature moves a new search is needed (RST_N low, then released with both inputs at VCM as above). The SNDR figures below were taken with the code searched at each corner, and periodic recalibration is not part of this release.
+The residue gain at a held code moves with temperature and supply, as the figure below shows for ss_cold against ss_hot, which differ only in temperature, and for ff_hot against ff_hot_low, which differ only in supply, and thalix_cal does not track them, so the code is right only near the temperature and supply at which it was searched. After the temperature moves a new search is needed (RST_N low, then released with both inputs at VCM as above). The SNDR figures below were taken with the code searched at each corner, and periodic recalibration is not part of this release.
 
 The gap of two quantized codes is uncertain by one code, 3.1% of gain, so the search resolution is +-1.6%. Averaging conversions of a held sample removes noise but not this quantization. When the offsets place both residues near the middle of their SAR2 code steps and the noise at SAR2 is small, a binary search alone reads a gap of exactly 32 for any gain within about 3% of 4, and the model showed it stopping 2.5% high at ss_hot. The band of codes that read 32 is centred on gain 4, so the walk to its middle recovers the lost resolution. The model runs the search again with an offset at the SAR2 input swept in 8 steps across one SAR2 code, with its noise estimate on, and the largest gain error that the search leaves is 1.22, 1.03, 0.71 and 0.89% at tt, ss_cold, ss_hot and ff_hot, within the stated +-1.6%, and 11.3% at ff_hot_low, where it ends at code 0. The 15 to 16 step uses every first-SAR capacitor, so their mismatch moves the result as well. The model's fixed mismatch draw has a carry error of -2.1% (about 2.6 sigma), which is why it settles on codes 11, 18, 8 and 2 while the transistor trim search, which has no mismatch, picks 13, 21, 11 and 4 (CI run of 38b6ecc).
 
