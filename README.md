@@ -90,7 +90,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 
 | command | what it does |
 |---|---|
-| `make` | runs the typical conversion (trim search, then the whole circuit at tt) and prints its SNDR and power; on a fresh clone of e3271aa with an empty HOME it drew the MDAC first and took 26.5 minutes |
+| `make` | runs the typical conversion (trim search, then the whole circuit at tt) and prints its SNDR and power; on a fresh clone of fd2dd78 with an empty HOME it drew the MDAC first and took 29.6 minutes, with the same SNDR, power and decision audit as CI |
 | `make test` | runs what CI runs: the unit tests of the measurement code, the MDAC drawing, then `signoff run` on every configuration in `signoff/` side by side, then prints the pending list |
 | `make sim BENCH=mdac_thd CORNER=ss_hot` | runs one bench at one corner |
 | `make audit` | runs the wake record at every corner, the convert record at tt and a second wake stimulus (1.37 MHz, 130 degrees) at every corner, fails unless the four decision-audit rows are met, and writes the second stimulus's figures to `build/audit.txt` |
@@ -102,7 +102,7 @@ The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit unde
 | `make model-draws` | runs the model bench over 30 mismatch samples at ss_hot and writes, for each draw, the SNDR at the searched code and at the best code within four codes of it, the largest loss and the spread of the search error to `build/model_draws.txt` |
 | `make plots RUN=... MODEL=...` | draws the datasheet's plots from a signoff run folder and a model bench run |
 
-`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac, model and comparator configurations on one each, side by side. On commit e3271aa, the last run (clean clone, empty HOME, from 17:18 UTC on 2026-12-22), it took 50.1 minutes (3003 s) on this machine's eight cores, within the 95 minutes allowed, with the same figures as the run of 38b6ecc, which took 46.4 minutes, against 81.7 minutes on acd6349. The bench times below are those of the 38b6ecc run. The four wake records were again the tail and ended 39.7 to 42.6 minutes in, the convert bench 34.6 minutes in, the model configuration 5.5, the comparator configuration 14.2 and the mdac configuration 18.3 minutes in, read from the run folders' file times. The wake records were not changed between the two runs, so the difference is not in their length; the earlier run's per-bench minutes are in the design notes.
+`.ci/run` installs what is missing and calls `make test`, which runs the thalix configuration on seven cores and the mdac, model and comparator configurations on one each, side by side. On commit fd2dd78, the last run (clean clone, empty HOME, from 06:11 UTC on 2026-12-23), it took 49.9 minutes (2996 s) on this machine's eight cores, within the 95 minutes allowed, with the same figures as the run of 38b6ecc, which took 46.4 minutes, against 81.7 minutes on acd6349; the commits after fd2dd78 change only the datasheet and this file. The bench times below are those of the 38b6ecc run. The four wake records were again the tail and ended 39.7 to 42.6 minutes in, the convert bench 34.6 minutes in, the model configuration 5.5, the comparator configuration 14.2 and the mdac configuration 18.3 minutes in, read from the run folders' file times. The wake records were not changed between the two runs, so the difference is not in their length; the earlier run's per-bench minutes are in the design notes.
 
 ## Layout of the repository
 
